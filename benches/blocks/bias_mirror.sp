@@ -1,0 +1,75 @@
+Bias mirror testbench
+
+* Feed the supplies and the reference
+Vdd vdd 0 {vdd}
+Vsense_bias vdd vdd_bias 0
+Vref ref_supply 0 {vdd}
+Iref ref_supply iref 20u
+Rref iref 0 10meg
+
+* Hold power-down high until 4 us
+Vpd pd_drive 0 pwl(0 {vdd} 4u {vdd} 4.002u 0)
+Rpd pd_drive pd 1k
+
+Xdut iref vbias vcas vb_sf pd vdd_bias 0 bias_mirror
+
+* Load VBIAS with M1 and its gate network
+Vsense_m1 m1_source 0 0
+XRG vbias m1_gate 0 sky130_fd_pr__res_high_po_0p35 L=2.55 mult=1
+XCG m1_gate 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=1 m=14
+XM1 m1_drain m1_gate m1_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=250 nf=50
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+
+* Load VCAS with M1C and its gate network
+XRC vcas m1c_gate 0 sky130_fd_pr__res_high_po_0p35 L=4.05 mult=1
+XCC m1c_gate 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 mult=1 m=4
+XM1C vdd m1c_gate m1_drain 0 sky130_fd_pr__nfet_01v8 L=0.15 W=125 nf=25
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+
+* Load VB_SF with the follower and the mixer gate
+Xfollower vdd out vb_sf pd vdd 0 follower
+XMIX 0 out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+XCMIX out 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 mult=1
+
+.control
+save iref vbias vcas vb_sf out m1_drain xdut.replica_drain xdut.pmos_gate xdut.copy_drain
++ i(vdd) i(vsense_bias) i(vsense_m1) i(vref)
+echo "bias: transient, power-down released at 4 us"
+tran 2n 16u
+
+* Scale the currents
+let idd_ua = -i(vdd) * 1e6
+let m1_ma = i(vsense_m1) * 1e3
+let bias_ua = (i(vsense_bias) - i(vref)) * 1e6
+
+* Measure the power-down state
+meas tran idd_pd_ua avg idd_ua from=3u to=4u
+
+* Measure the enabled state
+meas tran i_m1_ma avg m1_ma from=15u to=16u
+meas tran ibias_ua avg bias_ua from=15u to=16u
+meas tran iref_v avg v(iref) from=15u to=16u
+meas tran vbias_v avg v(vbias) from=15u to=16u
+meas tran vcas_v avg v(vcas) from=15u to=16u
+meas tran vb_sf_v avg v(vb_sf) from=15u to=16u
+meas tran m1_drain_v avg v(m1_drain) from=15u to=16u
+meas tran replica_drain_v avg v(xdut.replica_drain) from=15u to=16u
+meas tran pmos_gate_v avg v(xdut.pmos_gate) from=15u to=16u
+meas tran copy_drain_v avg v(xdut.copy_drain) from=15u to=16u
+meas tran out_v avg v(out) from=15u to=16u
+
+* Time the wake-up to 1 %, valid while the peak stays inside 1 %
+meas tran i_m1_peak_ma max m1_ma from=4u to=16u
+let settled = 0.99 * i_m1_ma
+meas tran t_settled when m1_ma=settled cross=last
+let wake_us = (t_settled - 4e-6) * 1e6
+echo "wake_us = $&wake_us"
+.endc
+.end

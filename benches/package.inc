@@ -1,0 +1,37 @@
+* Package, reference and mixer load
+
+* Device under test
+xdut rfin out iref pd code3 code2 code1 code0 vddi vssi lna
+.include ../cells/lna.spice
+
+* RF source, bondwire and pad
+* The 50 ohm source is noiseless, so .noise gives F = 1 + inoise^2 / (4 k 290 K 50).
+rsrc gen src 50 noisy=0
+lbond src bond 1.5n
+rbond bond rfin 0.5
+rpad rfin pad 10
+cpad pad vssi 0.5p
+
+* Supply and ground bondwires, from the bench's vdd_ext
+lvdd vdd_ext vdd_wire 1n
+rvdd vdd_wire vddi 0.2
+lvss vssi 0 0.2n
+
+* Reference current with its source resistance
+iref 0 iref 20u
+rref iref 0 10meg
+
+* Power-down and code drivers
+rpd pd_drive pd 1k
+vcode3 code3_drive 0 {code3 * vdd}
+vcode2 code2_drive 0 {code2 * vdd}
+vcode1 code1_drive 0 {code1 * vdd}
+vcode0 code0_drive 0 {code0 * vdd}
+rcode3 code3_drive code3 1k
+rcode2 code2_drive code2 1k
+rcode1 code1_drive code1 1k
+rcode0 code0_drive code0 1k
+
+* Mixer gate load
+xmixer vssi out vssi vssi sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xcmix out vssi sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8

@@ -1,0 +1,44 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Source follower onto the mixer gate} 40 -500 0 0 0.4 0.4 {}
+C {devices/ipin.sym} 40 -400 0 0 {name=p1 lab=DRAIN}
+C {devices/opin.sym} 40 -360 0 0 {name=p2 lab=OUT}
+C {devices/ipin.sym} 40 -320 0 0 {name=p3 lab=VB_SF}
+C {devices/ipin.sym} 40 -280 0 0 {name=p4 lab=PD}
+C {devices/iopin.sym} 40 -240 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} 40 -200 0 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M_SF W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -330 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=l2 lab=DRAIN}
+C {devices/lab_pin.sym} 320 -270 0 1 {name=l3 lab=OUT}
+C {devices/lab_pin.sym} 320 -300 0 1 {name=l4 lab=VSS}
+T {gain 0.83 into the mixer gate, 11 fF at DRAIN} 340 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -300 0 0 {name=M_SK W=100 L=1 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 -330 0 1 {name=l5 lab=OUT}
+C {devices/lab_pin.sym} 600 -300 0 0 {name=l6 lab=VB_SF}
+C {devices/lab_pin.sym} 640 -270 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 640 -300 0 1 {name=l8 lab=VSS}
+T {25 fingers of MB, 0.5 mA} 660 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 -300 0 0 {name=MS_SINK W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 -330 0 1 {name=l9 lab=VB_SF}
+C {devices/lab_pin.sym} 920 -300 0 0 {name=l10 lab=PD}
+C {devices/lab_pin.sym} 960 -270 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 960 -300 0 1 {name=l12 lab=VSS}
+T {small and long for low leakage} 980 -260 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1260 -300 0 0 {name=CW_OUT value=30f m=1}
+C {devices/lab_pin.sym} 1260 -330 0 0 {name=l13 lab=OUT}
+C {devices/lab_pin.sym} 1260 -270 0 0 {name=l14 lab=VSS}
+T {estimated wire load} 1300 -260 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 -40 0 0 {name=CW_VB_SF value=20f m=1}
+C {devices/lab_pin.sym} 300 -70 0 0 {name=l15 lab=VB_SF}
+C {devices/lab_pin.sym} 300 -10 0 0 {name=l16 lab=VSS}
+T {estimated wire load} 340 0 0 0 0.2 0.2 {}
+C {devices/capa.sym} 620 -40 0 0 {name=CW_DRAIN value=10f m=1}
+C {devices/lab_pin.sym} 620 -70 0 0 {name=l17 lab=DRAIN}
+C {devices/lab_pin.sym} 620 -10 0 0 {name=l18 lab=VSS}
+T {estimated wire load} 660 0 0 0 0.2 0.2 {}
+T {CW_ capacitors are estimated wire loads and go once the layout is extracted} 40 360 0 0 0.25 0.25 {}
