@@ -39,7 +39,8 @@ let t = time[first, last]
 let x = v(rfin)[first, last]
 let y = v(out)[first, last]
 let gain_db = 20 * log10(sqrt(mean(y * cos(2 * pi * tone * t))^2 + mean(y * sin(2 * pi * tone * t))^2) / sqrt(mean(x * cos(2 * pi * tone * t))^2 + mean(x * sin(2 * pi * tone * t))^2))
-print gain_2us_db gain_db
+let wake_gain_change_db = abs(gain_db - gain_2us_db)
+print gain_2us_db gain_db wake_gain_change_db
 
 * M1's current through the source choke, averaged over 10 cycles
 * The last window off its final value by more than 1 % sets settle_us.

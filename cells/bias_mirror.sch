@@ -28,13 +28,13 @@ C {devices/lab_pin.sym} 920 -300 0 0 {name=l8 lab=VCAS}
 C {devices/lab_pin.sym} 960 -270 0 1 {name=l9 lab=REPLICA_DRAIN}
 C {devices/lab_pin.sym} 960 -300 0 1 {name=l10 lab=VSS}
 T {one 5 um finger as in M1C, a 2.5 um finger put M1 10 % high at ff_hot} 980 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -300 0 0 {name=MR W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -300 0 0 {name=MR W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -330 0 1 {name=l11 lab=REPLICA_DRAIN}
 C {devices/lab_pin.sym} 1240 -300 0 0 {name=l12 lab=VBIAS}
 C {devices/lab_pin.sym} 1280 -270 0 1 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 1280 -300 0 1 {name=l14 lab=VSS}
-T {1:50 copy of M1, one 5 um finger} 1300 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -40 0 0 {name=MN_C W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1:50 copy of M1, one 8 um finger} 1300 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -40 0 0 {name=MN_C W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=l15 lab=COPY_DRAIN}
 C {devices/lab_pin.sym} 280 -40 0 0 {name=l16 lab=VBIAS}
 C {devices/lab_pin.sym} 320 -10 0 1 {name=l17 lab=VSS}
@@ -61,9 +61,9 @@ T {same as MP_D} 1300 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 220 0 0 {name=MB W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 190 0 1 {name=l31 lab=VB_SF}
 C {devices/lab_pin.sym} 280 220 0 0 {name=l32 lab=VB_SF}
-C {devices/lab_pin.sym} 320 250 0 1 {name=l33 lab=VSS}
+C {devices/lab_pin.sym} 320 250 0 1 {name=l33 lab=MB_SOURCE}
 C {devices/lab_pin.sym} 320 220 0 1 {name=l34 lab=VSS}
-T {long channel, M_SK is 25 of these fingers} 340 260 0 0 0.2 0.2 {}
+T {long channel, M_SK is 25 of these fingers with 1/25 of R_BDEG} 340 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 220 0 0 {name=MS_BIAS W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 190 0 1 {name=l35 lab=VBIAS}
 C {devices/lab_pin.sym} 600 220 0 0 {name=l36 lab=PD}
@@ -98,4 +98,9 @@ C {devices/capa.sym} 1260 480 0 0 {name=CW_PMOS_GATE value=10f m=1}
 C {devices/lab_pin.sym} 1260 450 0 0 {name=l53 lab=PMOS_GATE}
 C {devices/lab_pin.sym} 1260 510 0 0 {name=l54 lab=VSS}
 T {estimated wire load} 1300 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 220 0 0 {name=R_BDEG W=0.69 L=31 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 190 0 0 {name=l90 lab=MB_SOURCE}
+C {devices/lab_pin.sym} 1600 250 0 0 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 1580 220 0 0 {name=l92 lab=VSS}
+T {degenerates MB by 0.3 V like R_DEG under M_SK, which cuts the sink's noise} 1640 240 0 0 0.2 0.2 {}
 T {CW_ capacitors are estimated wire loads and go once the layout is extracted} 40 360 0 0 0.25 0.25 {}

@@ -17,7 +17,7 @@ Xdut iref vbias vcas vb_sf pd vdd_bias 0 bias_mirror
 Vsense_m1 m1_source 0 0
 XRG vbias m1_gate 0 sky130_fd_pr__res_high_po_0p35 L=2.55 mult=1
 XCG m1_gate 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=1 m=14
-XM1 m1_drain m1_gate m1_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=250 nf=50
+XM1 m1_drain m1_gate m1_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=400 nf=50
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0

@@ -5,7 +5,7 @@ Common-gate stage with a stand-in replica
 * Replica stand-in
 iref 0 vcas 20u
 xmrc vcas vcas vbias 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmr vbias vbias 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmr vbias vbias 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Stage, choke and tank stand-in
 xstage rfin drain vbias vcas pd 0 cg_stage

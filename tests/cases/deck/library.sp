@@ -1,0 +1,3 @@
+Deck that loads models of its own
+.lib /nowhere/models.lib tt
+vin in 0 1

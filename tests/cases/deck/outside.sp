@@ -1,0 +1,3 @@
+Deck that reaches outside the project
+.include ../../../../outside.inc
+vin in 0 1

@@ -1,0 +1,2 @@
+* Load capacitor
+cload out 0 1n

@@ -1,0 +1,3 @@
+* Supply and load
+vin in 0 dc {vdd} ac 1
+.include load.inc

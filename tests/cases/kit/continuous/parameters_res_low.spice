@@ -1,0 +1,3 @@
+* Stand-in resistor parameters, corner low
+.param sw_sky130_fd_pr__res_high_po_rs = {325.0+corner_factor*-48.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.035,1)
+.param sw_poly_head_res = {1.0+corner_factor*-0.125} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.025,1)
