@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who worked concrete failing
+cases through it by hand. The table below keeps each finding, the fix that the
+design carries, and the run that covers it with what the run showed. Unless a
+row says otherwise, the figures come from run S1 (``signoff run
+signoff/lna.toml`` on the schematic netlists, see the README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - 1
+     - The tank closed through the package: the supply bondwires and the
+       decoupling resonated near 800 MHz, split the drain peak and cut the
+       gain to about 5 dB.
+     - high
+     - C_RET of 223 pF (MOS under MIM) from VDD to VSS inside tune_bank, with
+       a damping branch of the same size through 3.4 ohm; VSS on a 0.2 nH
+       down-bond.
+     - tank bench, rows supply_isolation, single_peak and peak_centre. The
+       gain on package supplies is within 0.57 dB of ideal supplies at every
+       corner, and v(DRAIN) has one peak from 0.3 to 2.5 GHz at every corner.
+       The peak is 0.43 % from 868.3 MHz at tt, but 5.1 % at ss_cold and
+       6.6 % at ff_hot, because the MIM corner moves f0 with the code held
+       from tt. That row is open. The trim code is 7.
+   * - 2
+     - The replica did not track M1's drain voltage, so M1 ran at 1.4 to
+       2.2 mA and S11 reached -9.5 dB at ff_hot and 1.98 V.
+     - high
+     - Cascode M1C biased from a replica cascode MRC, so M1's drain sits at
+       the replica's drain voltage. The replica is a low-voltage cascode (see
+       the design notes).
+     - bias bench, row m1_current, at every corner and at 1.6 and 1.98 V:
+       1.002 to 1.032 mA. The planted fault replica_ratio (MR drawn as a 1:25
+       copy) gives 0.52 mA and fails this row.
+   * - 3
+     - Power-down left current flowing: an OUT pull-down opened a path through
+       M_SF, and bank bleeds to VDD drew current whenever a bit was on.
+     - high
+     - No pull-down on OUT; PD takes VB_SF low. Each bank middle node is
+       biased from its bit's complement.
+     - function and powerdown benches, rows power_down_current and
+       power_down_current_full_bank (code 1111) at every corner: at most
+       0.22 uA, at ff_hot. OUT sits at 1.25 V (ss_cold) to 1.75 V (ff_hot)
+       in power-down.
+   * - 4
+     - Zin = 1/g_ms ignored the drain load through r_o: 83 to 90 ohm at
+       ss_hot without a cascode.
+     - medium
+     - The cascode of finding 2.
+     - ac bench, s11 row: -23.8 dB at ss_hot and -19.8 dB at worst (ff_hot).
+       Yield at 1.6 V and 85 C: 200 of 200 samples pass, S11 from -23.8 to
+       -17.0 dB.
+   * - 5
+     - The gain and noise budgets used the coil's 655 ohm alone, so NF at
+       ss_hot came within 1 dB of the limit.
+     - medium
+     - R_P budgeted at 550 ohm loaded; the model is to take R_P as Re Z(DRAIN).
+     - noise bench, nf row: 5.70 dB at ss_hot against 6 dB. The model and
+       the model_agreement row are not written yet (open).
+   * - 6
+     - A 1 us IIP3 record with 1 MHz tone spacing put IM3 next to the tones;
+       a Hann window would read about -32 dBm.
+     - medium
+     - Tones at 866 and 871 MHz on a 1 MHz grid, 1 us record after 0.5 us,
+       rectangular window, IM3 five bins from each tone.
+     - tests/test_iip3.py (a known cubic, tones in both orders, unequal
+       sidebands, missing, garbled and short records) passes. The iip3 row
+       reads -1.77 dBm at worst; at tt, tones of -30 dBm move IM3 by 10.6 dB
+       against 5 dB of input and give -0.35 dBm, against -0.08 dBm at -35 dBm.
+   * - 7
+     - The seeded header varies mismatch only, so the yield would overstate
+       the row.
+     - medium
+     - The yield command draws its own process point from its seed (fets
+       common and skew, MIM, resistors) at 3 sigma per kit corner and prints
+       it.
+     - tests/test_process.py passes, including plus and minus 3 sigma
+       against the kit's corner offsets. With mismatch off, five seeds gave
+       gains from 11.2 to 12.7 dB on a crude stand-in netlist. In run S1 the 200 samples spread the gain from 16.3 to
+       19.8 dB (sigma 0.64 dB).
+   * - 8
+     - The gate bias network was sized at typical only: at ss_cold it settled
+       in 2.1 us, past the 2 us budget.
+     - low
+     - C_G of 27.3 pF (24.3 pF at cap low), R_G of 3.5 kohm (4.0 kohm at res
+       high); the tone is read 3 us after PD falls.
+     - function bench, rows wake_up and wake_up_gain. M1 settles in 2.56 us
+       at ss_cold, and the gain read at 2 us is 0.83 dB below the gain at
+       3 us. Both rows are open. The function rows (gain read at 3 us) are
+       met at every corner.
+   * - 9
+     - The tank split overstated device and wire capacitance, so the bank
+       would have needed its top code.
+     - low
+     - Bank centred near mid code, 62 fF step.
+     - trim bench, rows trim_code and trim_loss: code 7 at tt, no loss at the
+       committed code.
+   * - 10
+     - No row judged power-down, so an LNA that ignored PD would pass with
+       about 1.5 mA flowing.
+     - high
+     - Project rows on the VDD current with PD high, read after the currents
+       settle with IREF applied, at every corner.
+     - function and powerdown benches: at most 0.22 uA, limit 1 uA. The
+       planted fault pd_unconnected (PD of the three leaves tied to VSS at the
+       top level) draws 1557 uA at tt and fails the powerdown row.
