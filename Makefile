@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := cg_stage bias_mirror follower tune_bank
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists sim check test signoff clean
+.PHONY: all netlists sim check test signoff crossings plots clean
 
 all: netlists
 
@@ -23,6 +23,16 @@ build/netlists/%.spice: cells/%.sch
 # Main job: the LNA at tt
 sim: netlists
 	signoff sim signoff/lna.toml ac noise function --corner tt
+
+# Shortest benches at the range crossings, outside CI
+CROSSINGS := ff_hot_low,ff_cold_high,tt_passives_high,tt_passives_low,ss_hot_high,ss_cold_low
+crossings: netlists
+	signoff sim benches/crossings.toml ac noise bias powerdown function stability --corner $(CROSSINGS)
+
+# Datasheet plots, which need matplotlib
+plots: netlists
+	$(PYTHON) doc/plots/m1_sweep.py
+	$(PYTHON) doc/plots/response.py
 
 test:
 	$(PYTHON) -m pytest -q tests

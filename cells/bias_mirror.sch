@@ -14,17 +14,17 @@ C {devices/iopin.sym} 40 -200 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} 40 -160 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 300 -300 0 0 {name=R_TOP L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -330 0 0 {name=l1 lab=IREF}
-C {devices/lab_pin.sym} 300 -270 0 0 {name=l2 lab=VCAS}
+C {devices/lab_pin.sym} 300 -270 0 0 {name=l2 lab=VCAS_REP}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l3 lab=VSS}
-T {keeps the IREF pin off VCAS, about 60 mV drop} 340 -260 0 0 0.2 0.2 {}
+T {keeps the IREF pin off VCAS_REP, about 60 mV drop} 340 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 620 -300 0 0 {name=R_SHIFT L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 620 -330 0 0 {name=l4 lab=VCAS}
+C {devices/lab_pin.sym} 620 -330 0 0 {name=l4 lab=VCAS_REP}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l5 lab=VBIAS}
 C {devices/lab_pin.sym} 600 -300 0 0 {name=l6 lab=VSS}
 T {IREF across it puts the replica drain near 0.4 V} 660 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 -300 0 0 {name=MRC W=5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 -330 0 1 {name=l7 lab=VBIAS}
-C {devices/lab_pin.sym} 920 -300 0 0 {name=l8 lab=VCAS}
+C {devices/lab_pin.sym} 920 -300 0 0 {name=l8 lab=VCAS_REP}
 C {devices/lab_pin.sym} 960 -270 0 1 {name=l9 lab=REPLICA_DRAIN}
 C {devices/lab_pin.sym} 960 -300 0 1 {name=l10 lab=VSS}
 T {one 5 um finger as in M1C, a 2.5 um finger put M1 10 % high at ff_hot} 980 -260 0 0 0.2 0.2 {}
@@ -64,12 +64,12 @@ C {devices/lab_pin.sym} 280 220 0 0 {name=l32 lab=VB_SF}
 C {devices/lab_pin.sym} 320 250 0 1 {name=l33 lab=MB_SOURCE}
 C {devices/lab_pin.sym} 320 220 0 1 {name=l34 lab=VSS}
 T {long channel, M_SK is 25 of these fingers with 1/25 of R_BDEG} 340 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 220 0 0 {name=MS_BIAS W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 640 190 0 1 {name=l35 lab=VBIAS}
+C {sky130_fd_pr/pfet_01v8.sym} 620 220 0 0 {name=MS_PASS W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 190 0 1 {name=l35 lab=VCAS_REP}
 C {devices/lab_pin.sym} 600 220 0 0 {name=l36 lab=PD}
-C {devices/lab_pin.sym} 640 250 0 1 {name=l37 lab=VSS}
-C {devices/lab_pin.sym} 640 220 0 1 {name=l38 lab=VSS}
-T {small and long for low leakage} 660 260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 640 250 0 1 {name=l37 lab=VCAS}
+C {devices/lab_pin.sym} 640 220 0 1 {name=l38 lab=VDD}
+T {opens VCAS in power-down while the replica keeps VBIAS and C_G charged; wide, so C_C recharges fast} 660 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 220 0 0 {name=MS_CAS W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 190 0 1 {name=l39 lab=VCAS}
 C {devices/lab_pin.sym} 920 220 0 0 {name=l40 lab=PD}

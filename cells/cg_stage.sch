@@ -22,10 +22,8 @@ C {sky130_fd_pr/res_high_po_1p41.sym} -300 -300 0 0 {name=R_C W=1.41 L=21 model=
 T {R_C: 5 kohm isolates the cascode gate} -260 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -300 0 0 {name=C_C W=30 L=30 MF=3 model=cap_mim_m3_1 spiceprefix=X}
 T {C_C: 5.5 pF grounds the cascode gate at f0} -160 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M_PD1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {M_PD1: small, pulls M1's gate low in power-down} 380 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=M_PD2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {M_PD2: small, pulls M1C's gate low in power-down} 380 -220 0 0 0.2 0.2 {}
+T {M_PD2: small, pulls M1C's gate low in power-down, which turns the stage off while M1's gate stays biased} 380 -220 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 100 0 0 {name=CW_RFIN value=30f}
 T {CW_RFIN: estimated wire load} 640 80 0 0 0.2 0.2 {}
 C {devices/capa.sym} 720 100 0 0 {name=CW_DRAIN value=20f}
@@ -53,10 +51,6 @@ C {devices/lab_pin.sym} -300 -270 0 1 {name=l15 lab=GATE2}
 C {devices/lab_pin.sym} -320 -300 0 0 {name=l16 lab=VSS}
 C {devices/lab_pin.sym} -200 -330 0 1 {name=l17 lab=GATE2}
 C {devices/lab_pin.sym} -200 -270 0 1 {name=l18 lab=VSS}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l19 lab=GATE1}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l20 lab=PD}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l21 lab=VSS}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l23 lab=GATE2}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l24 lab=PD}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l25 lab=VSS}

@@ -63,7 +63,7 @@ Performance over corners
      - 5.70
      - 5.37
    * - IIP3 (dBm)
-     - -0.08
+     - -0.07
      - -1.10
      - -1.77
      - not run
@@ -73,20 +73,20 @@ Performance over corners
      - 1.53
      - 1.64
    * - VDD current in power-down (uA)
-     - 0.001
-     - 0.000
-     - 0.005
-     - 0.19
+     - 0.004
+     - 0.003
+     - 0.009
+     - 0.20
    * - M1 current at 1.6 / 1.98 V (mA)
      - 1.002 / 1.016
      - 1.022 / 1.032
      - 1.014 / 1.022
      - 1.011 / 1.032
    * - Wake-up to 1 % of M1's current (us)
-     - 2.17
-     - 2.56
-     - 2.53
-     - 1.80
+     - 1.38
+     - 1.72
+     - 1.65
+     - 1.07
    * - Drain peak offset from 868.3 MHz (%)
      - 0.43
      - 5.1
@@ -95,7 +95,7 @@ Performance over corners
 
 The IIP3 row is stated at the typical and slow corners only. At 1.6 V and
 85 C, 200 process-and-mismatch samples all meet the gain and S11 rows, with the
-gain from 16.3 to 19.8 dB and S11 from -23.8 to -17.0 dB.
+gain from 17.0 to 20.3 dB (sigma 0.61 dB) and S11 from -23.9 to -18.1 dB.
 
 .. image:: plots/response.png
 

@@ -48,7 +48,7 @@ signoff/lna.toml`` on the schematic netlists, see the README).
        biased from its bit's complement.
      - function and powerdown benches, rows power_down_current and
        power_down_current_full_bank (code 1111) at every corner: at most
-       0.22 uA, at ff_hot. OUT sits at 1.25 V (ss_cold) to 1.75 V (ff_hot)
+       0.23 uA, at ff_hot. OUT sits at 1.25 V (ss_cold) to 1.75 V (ff_hot)
        in power-down.
    * - 4
      - Zin = 1/g_ms ignored the drain load through r_o: 83 to 90 ohm at
@@ -56,8 +56,8 @@ signoff/lna.toml`` on the schematic netlists, see the README).
      - medium
      - The cascode of finding 2.
      - ac bench, s11 row: -23.8 dB at ss_hot and -19.8 dB at worst (ff_hot).
-       Yield at 1.6 V and 85 C: 200 of 200 samples pass, S11 from -23.8 to
-       -17.0 dB.
+       Yield at 1.6 V and 85 C: 200 of 200 samples pass, S11 from -23.9 to
+       -18.1 dB.
    * - 5
      - The gain and noise budgets used the coil's 655 ohm alone, so NF at
        ss_hot came within 1 dB of the limit.
@@ -73,8 +73,9 @@ signoff/lna.toml`` on the schematic netlists, see the README).
        rectangular window, IM3 five bins from each tone.
      - tests/test_iip3.py (a known cubic, tones in both orders, unequal
        sidebands, missing, garbled and short records) passes. The iip3 row
-       reads -1.77 dBm at worst; at tt, tones of -30 dBm move IM3 by 10.6 dB
-       against 5 dB of input and give -0.35 dBm, against -0.08 dBm at -35 dBm.
+       reads -1.77 dBm at worst. At tt, in a run outside CI before the
+       tolerance was tightened, tones of -30 dBm moved IM3 by 10.6 dB against
+       5 dB of input and gave -0.35 dBm, against -0.08 dBm at -35 dBm.
    * - 7
      - The seeded header varies mismatch only, so the yield would overstate
        the row.
@@ -84,18 +85,18 @@ signoff/lna.toml`` on the schematic netlists, see the README).
        it.
      - tests/test_process.py passes, including plus and minus 3 sigma
        against the kit's corner offsets. With mismatch off, five seeds gave
-       gains from 11.2 to 12.7 dB on a crude stand-in netlist. In run S1 the 200 samples spread the gain from 16.3 to
-       19.8 dB (sigma 0.64 dB).
+       gains from 11.2 to 12.7 dB on a crude stand-in netlist. In run S1 the 200 samples spread the gain from 17.0 to
+       20.3 dB (sigma 0.61 dB).
    * - 8
      - The gate bias network was sized at typical only: at ss_cold it settled
        in 2.1 us, past the 2 us budget.
      - low
      - C_G of 27.3 pF (24.3 pF at cap low), R_G of 3.5 kohm (4.0 kohm at res
-       high); the tone is read 3 us after PD falls.
-     - function bench, rows wake_up and wake_up_gain. M1 settles in 2.56 us
-       at ss_cold, and the gain read at 2 us is 0.83 dB below the gain at
-       3 us. Both rows are open. The function rows (gain read at 3 us) are
-       met at every corner.
+       high); the tone is read 3 us after PD falls. In power-down the replica
+       keeps VBIAS and C_G charged (row 11).
+     - function bench, rows wake_up and wake_up_gain: M1 settles in 1.72 us
+       at ss_cold, and the gain read at 2 us is within 0.05 dB of the gain at
+       3 us at every corner.
    * - 9
      - The tank split overstated device and wire capacitance, so the bank
        would have needed its top code.
@@ -109,6 +110,17 @@ signoff/lna.toml`` on the schematic netlists, see the README).
      - high
      - Project rows on the VDD current with PD high, read after the currents
        settle with IREF applied, at every corner.
-     - function and powerdown benches: at most 0.22 uA, limit 1 uA. The
+     - function and powerdown benches: at most 0.23 uA, limit 1 uA. The
        planted fault pd_unconnected (PD of the three leaves tied to VSS at the
        top level) draws 1557 uA at tt and fails the powerdown row.
+   * - 11
+     - Change after the review: power-down through the cascode. Cases worked
+       through: a reference that stays on in power-down, and one that turns
+       off with the LNA.
+     - low
+     - In power-down the replica keeps running from IREF, MS_PASS opens the
+       VCAS output and M_PD2 turns M1C off. The replica's current comes from
+       the reference, not from VDD. A reference that turns off as well brings
+       back the charge of C_G from IREF alone, about 2.6 us at ss_cold.
+     - function and powerdown benches: power-down current at most 0.23 uA,
+       wake-up at most 1.72 us; the design notes keep the slow start's figures.

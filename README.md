@@ -3,7 +3,7 @@
 hoot-gate is a common-gate low-noise amplifier for the 868.3 MHz band of an IEEE 802.15.4
 receiver on SKY130. It is meant for a battery-powered sensor chip: the input stage runs at 1 mA in
 moderate inversion, the whole amplifier draws 1.6 mA from 1.6 to 1.98 V, and a power-down pin
-turns every branch off. The input transistor M1 is sized from the EKV figures G(if) and gamma(if)
+turns off every branch fed from VDD. The input transistor M1 is sized from the EKV figures G(if) and gamma(if)
 so that g_ms = g_m + g_mb is about 20 mS, which matches the 50 ohm source without a matching
 network (Stücke et al., "LNA for Low-Power, Low Data Rate PAN Applications", Sect. 3 and 4.1).
 
@@ -31,13 +31,13 @@ and ff_hot (1.98 V, 85 C, res and cap low). The bank code is 0111, chosen once a
 | Gain, input pin to mixer gate | >= 10 dB | 19.88 dB | 16.54 dB | ff_hot | schematic | met |
 | S11, 863 to 870 MHz | <= -10 dB | -22.0 dB | -19.8 dB | ff_hot | schematic | met |
 | NF with pad, bondwire and coil losses | <= 6 dB | 4.43 dB | 5.70 dB | ss_hot | schematic | met |
-| IIP3, two-tone transient | >= -15 dBm | -0.08 dBm | -1.77 dBm | ss_hot | schematic | met |
+| IIP3, two-tone transient | >= -15 dBm | -0.07 dBm | -1.77 dBm | ss_hot | schematic | met |
 | Supply current | <= 3.2 mA | 1.557 mA | | tt only | schematic | met |
 | Yield of gain and S11, 1.6 V, 85 C | >= 0.95 | 1.00 (200 of 200) | | | schematic | met |
 | Noise model against transistors | <= 0.5 dB | | | | | open, model not written |
 | Tone gain after PD release, tt | >= 10 dB | 19.91 dB | | tt only | schematic | met |
 | Tone gain after PD release | >= 10 dB | 19.91 dB | 16.62 dB | ff_hot | schematic | met |
-| Ringing decay after a kick and a supply step | >= 40 dB | 102.5 dB | 99.7 dB | ff_hot | schematic | met |
+| Ringing decay after a kick and a supply step | >= 40 dB | 100.1 dB | 97.6 dB | ff_hot | schematic | met |
 | NF, stretch | <= 4.5 dB | 4.43 dB | | tt only | schematic | met |
 | Gain, stretch | >= 16 dB | 19.88 dB | | tt only | schematic | met |
 
@@ -45,10 +45,10 @@ The project adds its own rows. Their limits are explained in doc/datasheet.rst.
 
 | Project row | Limit | tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| VDD current in power-down, committed code | <= 1 uA | 0.001 uA | 0.19 uA | ff_hot | schematic | met |
-| VDD current in power-down, code 1111 | <= 1 uA | 0.001 uA | 0.22 uA | ff_hot | schematic | met |
-| Wake-up of M1's current to 1 % | <= 2 us | 2.17 us | 2.56 us | ss_cold | schematic | open |
-| Gain at 2 us against 3 us after PD | <= 0.1 dB | 0.16 dB | 0.83 dB | ss_cold | schematic | open |
+| VDD current in power-down, committed code | <= 1 uA | 0.004 uA | 0.20 uA | ff_hot | schematic | met |
+| VDD current in power-down, code 1111 | <= 1 uA | 0.001 uA | 0.23 uA | ff_hot | schematic | met |
+| Wake-up of M1's current to 1 % | <= 2 us | 1.38 us | 1.72 us | ss_cold | schematic | met |
+| Gain at 2 us against 3 us after PD | <= 0.1 dB | 0.03 dB | 0.05 dB | ss_hot | schematic | met |
 | M1 current at 1.6 and 1.98 V | 0.9 to 1.1 mA | 1.002 mA | 1.032 mA | ss_cold, 1.98 V | schematic | met |
 | Gain lost to the package supplies | <= 1 dB | 0.51 dB | 0.57 dB | ff_hot | schematic | met |
 | Peaks of v(DRAIN), 0.3 to 2.5 GHz | exactly 1 | 1 | 1 | every corner | schematic | met |
