@@ -1,5 +1,6 @@
 # Deck assembly and ngspice runs for command benches
 
+import argparse
 import math
 import os
 import re
@@ -48,6 +49,21 @@ def _lines(path, root, parents):
             raise Failure(f"{path}: '{line.strip()}' reaches outside the project; the header carries the kit's models")
         yield f"* from {other.relative_to(root)}"
         yield from _lines(other, root, (*parents, path))
+
+
+def command_parser(command, names):
+    """An argument parser whose options for signoff's run files default to its environment."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {command}")
+    for name in names:
+        parser.add_argument(f"--{name}", default=os.environ.get(f"SIGNOFF_{name.upper()}", ""))
+    return parser
+
+
+def require(options, names):
+    """Fail unless every named option was given or set by signoff."""
+    for name in names:
+        if not getattr(options, name):
+            raise Failure(f"give --{name} or set SIGNOFF_{name.upper()}")
 
 
 def circuit_lines(path, root=None):

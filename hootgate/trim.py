@@ -1,6 +1,5 @@
 # Bank code trim at tt
 
-import argparse
 import math
 import os
 import re
@@ -9,6 +8,7 @@ from pathlib import Path
 from . import Failure, deck, progress, run_main
 
 COMMAND = "hootgate.trim"
+RUN_FILES = ("header", "netlist", "dir")
 BITS = ("code3", "code2", "code1", "code0")
 CODES = range(2 ** len(BITS))
 TITLE = "* Tuning bank code, chosen by the trim bench at tt"
@@ -76,17 +76,12 @@ def control_lines(measure):
 
 def main(argv=None):
     environ = os.environ
-    parser = argparse.ArgumentParser(prog=f"python3 -m {COMMAND}")
-    parser.add_argument("--header", default=environ.get("SIGNOFF_HEADER", ""))
-    parser.add_argument("--netlist", default=environ.get("SIGNOFF_NETLIST", ""))
-    parser.add_argument("--dir", default=environ.get("SIGNOFF_DIR", ""))
+    parser = deck.command_parser(COMMAND, RUN_FILES)
     parser.add_argument("--bench", default="benches/ac.sp")
     parser.add_argument("--bank", default="benches/bank_code.inc")
     parser.add_argument("--write", action="store_true", help="rewrite the bank include to the best code")
     options = parser.parse_args(argv)
-    for name in ("header", "netlist", "dir"):
-        if not getattr(options, name):
-            raise Failure(f"give --{name} or set SIGNOFF_{name.upper()}")
+    deck.require(options, RUN_FILES)
     if environ.get("SIGNOFF_PROCESS", "tt") != "tt":
         raise Failure(f"the code is chosen at tt, and SIGNOFF_PROCESS is {environ['SIGNOFF_PROCESS']}")
 

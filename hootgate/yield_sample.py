@@ -1,6 +1,5 @@
 # One process and mismatch sample of the ac bench
 
-import argparse
 import os
 import tomllib
 from pathlib import Path
@@ -8,6 +7,7 @@ from pathlib import Path
 from . import Failure, deck, process, progress, run_main
 
 COMMAND = "hootgate.yield_sample"
+RUN_FILES = ("header", "netlist", "dir", "seed")
 FIGURES = ("gain_db", "s11_db")
 
 
@@ -38,18 +38,12 @@ def single(found, name):
 
 def main(argv=None):
     environ = os.environ
-    parser = argparse.ArgumentParser(prog=f"python3 -m {COMMAND}")
-    parser.add_argument("--header", default=environ.get("SIGNOFF_HEADER", ""))
-    parser.add_argument("--netlist", default=environ.get("SIGNOFF_NETLIST", ""))
-    parser.add_argument("--dir", default=environ.get("SIGNOFF_DIR", ""))
-    parser.add_argument("--seed", default=environ.get("SIGNOFF_SEED", ""))
+    parser = deck.command_parser(COMMAND, RUN_FILES)
     parser.add_argument("--bench", default="benches/ac.sp")
     parser.add_argument("--limits", default="signoff/lna.limits.toml")
     parser.add_argument("--kit", help="the kit's combined model folder (default: from $PDK_ROOT)")
     options = parser.parse_args(argv)
-    for name in ("header", "netlist", "dir", "seed"):
-        if not getattr(options, name):
-            raise Failure(f"give --{name} or set SIGNOFF_{name.upper()}")
+    deck.require(options, RUN_FILES)
 
     # Refuse a header away from tt, since the drawn values replace the nominal ones outright
     for name in ("PROCESS", "RES", "CAP"):
