@@ -57,6 +57,11 @@ while index + window < first
   end
   let index = index + window
 end
+
+* Fail the run when the last window is still off, since no settling was seen
+if settle_us > (index - start - 1) * step * 1e6
+  echo error: the current in the source choke is still off by more than 1 % at 3 us
+end
 let m1_ma = final * 1e3
 print settle_us m1_ma
 .endc

@@ -1,0 +1,346 @@
+# Tests of the measurements in the ngspice benches
+
+import math
+import os
+import shutil
+import tempfile
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hootgate import Failure, deck
+
+ROOT = Path(__file__).parent.parent
+BENCHES = ROOT / "benches"
+CASES = Path(__file__).parent / "cases" / "benches"
+SCRATCH = Path("/tmp/benchtests")
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+# Package and source, from package.inc
+BONDWIRE = 1.5e-9
+BONDWIRE_R = 0.5
+PAD_R = 10
+PAD_C = 0.5e-12
+GROUND_BONDWIRE = 0.2e-9
+SUPPLY_R = 0.2
+VDD = 1.8
+
+BOLTZMANN = 1.380649e-23
+TEMPERATURE = 300.15
+TONE = 868.3e6
+
+# Function bench grid: ten and 87 tone cycles on 20 ps
+STEP = 20e-12
+WINDOW = 576 * STEP
+SPAN = 5010 * STEP
+
+
+@pytest.fixture(scope="module")
+def kit():
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    if not KIT.is_file():
+        pytest.fail(f"no SKY130 model library at {KIT}")
+
+    # Write the corner header into a scratch folder of its own
+    SCRATCH.mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix="bench_measurements_", dir=SCRATCH))
+    header = folder / "header.spice"
+    header.write_text(f'* Kit at tt\n.lib "{KIT}" tt\n.temp 27\n.param vdd={VDD}\n')
+    return folder
+
+
+def without_lna(lines):
+    heads = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "lna"]]
+    tails = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".ends", "lna"]]
+    assert len(heads) == 1 and len(tails) == 1 and heads[0] < tails[0], "expected one lna subcircuit in the bench"
+    return lines[:heads[0]] + lines[tails[0] + 1:]
+
+
+def simulate(folder, bench, standin, names, passes=({},), label=""):
+    """Run a bench's own control block once for each set of stand-in values, and return what it printed."""
+    bench_path = BENCHES / f"{bench}.sp"
+
+    # Cut the real lna subcircuit out of the bench's circuit lines and give the stand-in as the
+    # netlist. The bench then keeps package.inc, bank_code.inc, the coil model and its own sources
+    # exactly as signoff assembles them, and only the device under test changes.
+    circuit = without_lna(deck.circuit_lines(bench_path, ROOT))
+    assert any(line.startswith("xdut rfin out iref pd") for line in circuit)
+
+    # Repeat the control block for each pass, as the trim command does
+    # The noise bench selects its plot by the name noise1, so every pass starts with no plots.
+    measure = deck.control_lines(bench_path)
+    control = []
+    for values in passes:
+        control += [f"alterparam {name} = {value}" for name, value in values.items()]
+        control += ["reset", "destroy all", *measure]
+
+    path = deck.write_deck(folder / f"{bench}_{standin}{label}.sp", f"{bench} bench on the {standin} stand-in",
+                           folder / "header.spice", [], CASES / f"{standin}.spice", circuit, control)
+    print(f"running {bench}.sp on the {standin} stand-in, {len(passes)} pass(es)")
+    environ = dict(os.environ) | {"SPICE_USERINIT_DIR": str(CASES)}
+    found = deck.run(path, folder, names, environ=environ)
+    for name in names:
+        assert len(found[name]) == len(passes), f"{name} printed {len(found[name])} times"
+    return found
+
+
+def parallel(*impedances):
+    return 1 / sum(1 / impedance for impedance in impedances)
+
+
+def input_network(frequency, resistance, centre):
+    """Impedances of the bondwire side, the pad branch and the input stand-in."""
+    omega = 2 * math.pi * frequency
+    inductance = 1e-9
+    capacitance = 1 / ((2 * math.pi * centre) ** 2 * inductance)
+    bondwire = 1j * omega * BONDWIRE + BONDWIRE_R
+    pad = PAD_R + 1 / (1j * omega * PAD_C) + 1j * omega * GROUND_BONDWIRE
+    standin = parallel(resistance, 1j * omega * inductance, 1 / (1j * omega * capacitance))
+    return bondwire, pad, standin
+
+
+def s11_db(frequency, resistance, centre):
+    bondwire, pad, standin = input_network(frequency, resistance, centre)
+    load = bondwire + parallel(pad, standin)
+    return 20 * np.log10(abs((load - 50) / (load + 50)))
+
+
+def noise_figure_db(resistance, centre):
+    """F from the output noise with and without the source's own noise at 290 K."""
+    bondwire, pad, _ = input_network(TONE, resistance, centre)
+    source = 50 + bondwire
+
+    # Refer each resistor's noise to the generator
+    added = BONDWIRE_R + PAD_R * abs(source / pad) ** 2 + abs(source) ** 2 / resistance
+    added *= 4 * BOLTZMANN * TEMPERATURE
+    own = 4 * BOLTZMANN * 290 * 50
+    return 10 * math.log10((own + added) / own)
+
+
+def rise_mean(tau, begin, end):
+    """Mean of 1 - exp(-t / tau) from begin to end."""
+    return 1 - tau * (math.exp(-begin / tau) - math.exp(-end / tau)) / (end - begin)
+
+
+def settle_us(tau):
+    """End of the last ten-cycle window, counted from PD falling, that is off by more than 1 %."""
+    final = rise_mean(tau, 3e-6, 3e-6 + SPAN)
+    settled = 0.0
+    for index in range(int(3e-6 / WINDOW)):
+        begin, end = index * WINDOW, (index + 1) * WINDOW
+        if abs(rise_mean(tau, begin, end) - final) > 0.01 * final:
+            settled = end * 1e6
+    return settled
+
+
+def tau_for(decay_db, span):
+    return 20 * math.log10(math.e) * span / decay_db
+
+
+# ac bench
+AC_PASSES = [{"gain": 2, "rinput": 75, "fin": "855meg"}, {"gain": 4, "rinput": 75, "fin": "880meg"}]
+
+
+@pytest.fixture(scope="module")
+def ac(kit):
+    return simulate(kit, "ac", "input", ["gain_db", "s11_db"], AC_PASSES)
+
+
+def test_ac_gain(ac):
+    print("gain of 2, then 4")
+    assert ac["gain_db"] == [pytest.approx(6.0206, abs=1e-4), pytest.approx(12.0412, abs=1e-4)]
+    assert ac["gain_db"][1] - ac["gain_db"][0] == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_ac_s11_worst_in_band(ac):
+    print("input tuned below the band, then above it")
+    band = np.linspace(863e6, 870e6, 141)
+    low = s11_db(band, 75, 855e6)
+    high = s11_db(band, 75, 880e6)
+
+    # Check that the worst sits at opposite band edges, well clear of the other edge
+    assert low.argmax() == len(band) - 1 and low[-1] - low[0] > 1
+    assert high.argmax() == 0 and high[0] - high[-1] > 1
+
+    # Allow 0.02 dB for the mixer current in the ground bondwire, which the model leaves out
+    assert ac["s11_db"] == [pytest.approx(low.max(), abs=0.02), pytest.approx(high.max(), abs=0.02)]
+
+
+# noise bench
+NOISE_PASSES = [{"rinput": 75, "fin": "855meg"}, {"rinput": 300, "fin": "880meg"}]
+
+
+@pytest.fixture(scope="module")
+def noise(kit):
+    return simulate(kit, "noise", "input", ["nf_db"], NOISE_PASSES)
+
+
+def test_noise_figure(noise):
+    print("75 ohm and then 300 ohm across the input at 27 C")
+    expected = [noise_figure_db(75, 855e6), noise_figure_db(300, 880e6)]
+    assert expected[0] > expected[1] + 1
+    assert noise["nf_db"] == [pytest.approx(value, abs=1e-3) for value in expected]
+
+
+# function bench
+FUNCTION_NAMES = ["idd_pd_ua", "idd_ma", "gain_2us_db", "gain_db", "wake_gain_change_db", "settle_us", "m1_ma"]
+FUNCTION_PASSES = [{"tau": 0.3e-6, "gain_early": 3, "gain_late": 6}, {"tau": 0.25e-6, "gain_early": 6, "gain_late": 3}]
+
+
+@pytest.fixture(scope="module")
+def function(kit):
+    return simulate(kit, "function", "wake", FUNCTION_NAMES, FUNCTION_PASSES)
+
+
+def test_function_supply_current(function):
+    print("0.3 uA with PD high, 1.25 mA once awake")
+    assert function["idd_pd_ua"] == [pytest.approx(0.3, abs=1e-4)] * 2
+    for tau, idd in zip((0.3e-6, 0.25e-6), function["idd_ma"]):
+        assert idd == pytest.approx(1.25 * rise_mean(tau, 3e-6, 3e-6 + SPAN), abs=1e-5)
+
+
+def test_function_tone_gain(function):
+    print("gain of 3 then 6 across 4 us, then 6 then 3")
+
+    # Expect 20 log10(gain) less 3 dB for each pole at the tone
+    # The trapezoidal steps of 20 ps shift each pole by about 0.004 dB, which the tolerance takes.
+    def expected(gain):
+        return pytest.approx(20 * math.log10(gain) - 20 * math.log10(2), abs=0.02)
+
+    assert function["gain_2us_db"] == [expected(3), expected(6)]
+    assert function["gain_db"] == [expected(6), expected(3)]
+    assert function["wake_gain_change_db"] == [pytest.approx(20 * math.log10(2), abs=0.005)] * 2
+
+
+def test_function_settle(function):
+    print("wake-up time constants of 0.3 us and 0.25 us")
+    expected = [settle_us(0.3e-6), settle_us(0.25e-6)]
+    assert expected == [pytest.approx(1.3824), pytest.approx(1.152)]
+    assert function["settle_us"] == [pytest.approx(value, abs=1e-4) for value in expected]
+
+
+def test_function_m1_current(function):
+    print("M1's current in the source choke")
+    for tau, current in zip((0.3e-6, 0.25e-6), function["m1_ma"]):
+        assert current == pytest.approx(1.25 * rise_mean(tau, 3e-6, 3e-6 + SPAN), abs=1e-4)
+
+
+def test_function_never_settles_fails(kit):
+    print("wake-up time constant of 5 us")
+    with pytest.raises(Failure):
+        found = simulate(kit, "function", "wake", FUNCTION_NAMES, [{"tau": 5e-6}], label="_slow")
+        print(f"settle_us = {found['settle_us']}")
+
+
+def test_function_without_choke_fails(kit):
+    print("stand-in without the source choke")
+    with pytest.raises(Failure, match=r"no such vector l\.xdut\.xls\.l1#branch"):
+        simulate(kit, "function", "input", FUNCTION_NAMES)
+
+
+# stability bench
+STABILITY_NAMES = ["kick_decay_db", "step_decay_db", "ring_decay_db"]
+STABILITY_DECAYS = [(60, 45), (50, 70)]
+
+
+@pytest.fixture(scope="module")
+def stability(kit):
+    passes = [{"kick_tau": tau_for(kick, 90e-9), "step_tau": tau_for(step, 190e-9)} for kick, step in STABILITY_DECAYS]
+    return simulate(kit, "stability", "ringing", STABILITY_NAMES, passes)
+
+
+def test_stability_decays(stability):
+    print("kick 60 dB and step 45 dB, then kick 50 dB and step 70 dB")
+    assert stability["kick_decay_db"] == [pytest.approx(kick, abs=0.01) for kick, _ in STABILITY_DECAYS]
+    assert stability["step_decay_db"] == [pytest.approx(step, abs=0.01) for _, step in STABILITY_DECAYS]
+
+
+def test_stability_takes_lower_decay(stability):
+    print("lower decay from the step, then from the kick")
+    assert stability["ring_decay_db"] == [pytest.approx(45, abs=0.01), pytest.approx(50, abs=0.01)]
+
+
+# tank bench
+TANK_NAMES = ["supply_loss_db", "drain_peaks", "peak_offset_pct", "gain_package", "gain_ideal_db"]
+TANK_PASSES = [
+    {"f1": 860e6, "f2": 1400e6, "r1": 1e3, "r2": 1e-3, "up": 1},
+    {"f1": 877e6, "f2": 1400e6, "r1": 1e3, "r2": 700, "up": 0},
+    {"f1": 877e6, "f2": 1400e6, "r1": 700, "r2": 1e3, "up": 1},
+    {"f1": 877e6, "f2": 1400e6, "r1": 1e3, "r2": 400, "up": 1},
+]
+
+
+@pytest.fixture(scope="module")
+def tank(kit):
+    return simulate(kit, "tank", "tanks", TANK_NAMES, TANK_PASSES)
+
+
+def tank_gain_db(values, frequency):
+    """Gain to OUT on ideal supplies, 10 mS into both tanks."""
+    impedance = 0
+    for centre, resistance in ((values["f1"], values["r1"]), (values["f2"], values["r2"])):
+        impedance += resistance / (1 + 100j * (frequency / centre - centre / frequency))
+    return 20 * math.log10(10e-3 * abs(impedance))
+
+
+def test_tank_peak_count(tank):
+    print("one tank, two tanks either way round, then a second peak below half")
+    assert tank["drain_peaks"] == [1, 2, 2, 1]
+
+
+def test_tank_peak_offset(tank):
+    print("largest peak at 860, 877, 1400 and 877 MHz")
+    expected = [abs(frequency / TONE - 1) * 100 for frequency in (860e6, 877e6, 1400e6, 877e6)]
+    assert tank["peak_offset_pct"] == [pytest.approx(value, abs=1e-3) for value in expected]
+
+
+def test_tank_supply_loss(tank):
+    print("1.8 ohm load on VDD, gain rising and then falling with VDD")
+    loss = 20 * math.log10(1 + SUPPLY_R / 1.8)
+    assert tank["supply_loss_db"] == [pytest.approx(loss, abs=1e-4)] * 4
+    for values, package, ideal in zip(TANK_PASSES, tank["gain_package"], tank["gain_ideal_db"]):
+        # Read the gain at the tone between the bench's 1 MHz points, as the bench's find does
+        gain = np.interp(TONE, [868e6, 869e6], [tank_gain_db(values, 868e6), tank_gain_db(values, 869e6)])
+        assert ideal == pytest.approx(gain, abs=1e-3)
+        assert package - ideal == pytest.approx(-loss if values["up"] else loss, abs=1e-4)
+
+
+# powerdown bench
+@pytest.fixture(scope="module")
+def powerdown(kit):
+    return simulate(kit, "powerdown", "supply", ["idd_pd_ua", "out_pd_v"])
+
+
+def test_powerdown_current(powerdown):
+    print("0.2 uA for PD and 0.1 uA for each unit of code 1111")
+    assert powerdown["idd_pd_ua"] == [pytest.approx(0.2 + 0.1 * 15, abs=1e-4)]
+    assert powerdown["out_pd_v"] == [pytest.approx(0.3, abs=1e-6)]
+
+
+# bias bench
+BIAS_NAMES = ["m1_ma", "idd_bias_ma", "m1_drain_v", "vbias_v", "vcas_v", "out_v"]
+
+
+@pytest.fixture(scope="module")
+def bias(kit):
+    return simulate(kit, "bias", "supply", BIAS_NAMES)
+
+
+def test_bias_currents(bias):
+    print("0.987 mA in M1 and a 3.6 kohm load")
+
+    # Solve the drop across the supply bondwire's resistance
+    current = 0.987e-3
+    for _ in range(20):
+        current = 0.987e-3 + (VDD - SUPPLY_R * current) / 3.6e3
+    assert bias["m1_ma"] == [pytest.approx(0.987, abs=2e-4)]
+    assert bias["idd_bias_ma"] == [pytest.approx(current * 1e3, abs=1e-5)]
+
+
+def test_bias_voltages(bias):
+    print("stage, bias and output nodes")
+    expected = {"m1_drain_v": 1.2, "vbias_v": 0.55, "vcas_v": 0.9, "out_v": 0.7}
+    assert {name: bias[name] for name in expected} == {name: [pytest.approx(value, abs=1e-6)]
+                                                       for name, value in expected.items()}
