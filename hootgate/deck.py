@@ -66,6 +66,14 @@ def require(options, names):
             raise Failure(f"give --{name} or set SIGNOFF_{name.upper()}")
 
 
+def require_typical(why):
+    """Fail unless signoff runs this at the typical corner, passives included."""
+    for name in ("PROCESS", "RES", "CAP"):
+        value = os.environ.get(f"SIGNOFF_{name}", "")
+        if value not in ("", "tt", "typ"):
+            raise Failure(f"{why}, and SIGNOFF_{name} is {value}")
+
+
 def circuit_lines(path, root=None):
     """The circuit of a bench deck, with its project includes read in and without its title and control block."""
     root = Path(root or Path.cwd()).resolve()

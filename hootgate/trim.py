@@ -1,7 +1,6 @@
 # Bank code trim at tt
 
 import math
-import os
 import re
 from pathlib import Path
 
@@ -75,15 +74,13 @@ def control_lines(measure):
 
 
 def main(argv=None):
-    environ = os.environ
     parser = deck.command_parser(COMMAND, RUN_FILES)
     parser.add_argument("--bench", default="benches/ac.sp")
     parser.add_argument("--bank", default="benches/bank_code.inc")
     parser.add_argument("--write", action="store_true", help="rewrite the bank include to the best code")
     options = parser.parse_args(argv)
     deck.require(options, RUN_FILES)
-    if environ.get("SIGNOFF_PROCESS", "tt") != "tt":
-        raise Failure(f"the code is chosen at tt, and SIGNOFF_PROCESS is {environ['SIGNOFF_PROCESS']}")
+    deck.require_typical("the code is chosen at tt")
 
     # Read the committed code
     committed = read_code(options.bank)

@@ -1,6 +1,5 @@
 # One process and mismatch sample of the ac bench
 
-import os
 import tomllib
 from pathlib import Path
 
@@ -37,7 +36,6 @@ def single(found, name):
 
 
 def main(argv=None):
-    environ = os.environ
     parser = deck.command_parser(COMMAND, RUN_FILES)
     parser.add_argument("--bench", default="benches/ac.sp")
     parser.add_argument("--limits", default="signoff/lna.limits.toml")
@@ -46,10 +44,7 @@ def main(argv=None):
     deck.require(options, RUN_FILES)
 
     # Refuse a header away from tt, since the drawn values replace the nominal ones outright
-    for name in ("PROCESS", "RES", "CAP"):
-        value = environ.get(f"SIGNOFF_{name}", "")
-        if value not in ("", "tt", "typ"):
-            raise Failure(f"the process draw is centred on tt, and SIGNOFF_{name} is {value}")
+    deck.require_typical("the process draw is centred on tt")
 
     # Draw the process point
     gain_min, s11_max = limits(options.limits)
