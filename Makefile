@@ -3,12 +3,15 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := cg_stage bias_mirror follower tune_bank
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
+LAYOUTS := $(foreach leaf,$(LEAVES),build/layout/$(leaf)/$(leaf).mag)
 
-.PHONY: all netlists sim check test signoff crossings plots clean
+.SECONDEXPANSION:
+.PHONY: all netlists layout sim check test signoff crossings plots clean
 
-all: netlists
+all: netlists layout
 
 # Leaf netlists
 netlists: $(NETLISTS)
@@ -19,6 +22,16 @@ build/netlists/%.spice: cells/%.sch
 	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/netlists $< > build/netlists/$*.log 2>&1 || { cat build/netlists/$*.log; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Leaf layouts, each drawn by its script in a folder of its own with the kit's device cells
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/$$(notdir $$*).tcl
+	@mkdir -p $(dir $@)
+	@echo "layout $(notdir $*)"
+	@cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $(notdir $*).log 2>&1 \
+		|| { cat $(notdir $*).log; exit 1; }
+	@test -s $@ || { echo "magic wrote no layout for $(notdir $*)"; exit 1; }
 
 # Main job: the LNA at tt
 sim: netlists
@@ -37,14 +50,14 @@ plots: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-check: netlists test signoff
+check: netlists layout test signoff
 
 clean:
 	rm -rf build

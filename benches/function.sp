@@ -4,18 +4,19 @@ LNA wake-up from power-down and tone gain
 
 * Supply, tone and power-down
 * The tone is -40 dBm available from 50 ohm, an EMF of 6.325 mV peak.
-* PD is high at start and falls at 1.5 us with a 1 ns edge.
+* PD is high at start and falls at 1.5 us with a 1 ns edge. The run goes on to 6 us after
+* that, so that M1's final current is read long after the 2 us wake-up limit.
 vsupply vdd_ext 0 {vdd}
 vgen gen 0 dc 0 sin(0 6.325m 868.3meg)
-vpd pd_drive 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
+vpd pd_drive 0 pwl(0 1.8 1.5u 1.8 1.501u 0)
 
 .control
 save v(out) v(rfin) i(vsupply) l.xdut.xls.l1#branch
-tran 20p 4.61u 0 20p
+tran 20p 7.61u 0 20p
 
 * Supply currents with PD high and after release
 meas tran idd_pd avg i(vsupply) from=1.0u to=1.4u
-meas tran idd_on avg i(vsupply) from=4.5u to=4.6u
+meas tran idd_on avg i(vsupply) from=7.5u to=7.6u
 let idd_pd_ua = -idd_pd * 1e6
 let idd_ma = -idd_on * 1e3
 print idd_pd_ua idd_ma
@@ -43,14 +44,16 @@ let wake_gain_change_db = abs(gain_db - gain_2us_db)
 print gain_2us_db gain_db wake_gain_change_db
 
 * M1's current through the source choke, averaged over 10 cycles
-* The last window off its final value by more than 1 % sets settle_us.
+* Its final value is taken 6 us after PD falls. The last window before that which is off
+* the final value by more than 1 % sets settle_us.
 let m1 = l.xdut.xls.l1#branch
 let window = floor(10 / tone / step + 0.5)
-let final = mean(m1[first, last])
+let settled_first = floor(7.5u / step)
+let final = mean(m1[settled_first, settled_first + span - 1])
 let start = floor(1.5u / step)
 let settle_us = 0
 let index = start
-while index + window < first
+while index + window < settled_first
   let part = mean(m1[index, index + window - 1])
   if abs(part - final) > 0.01 * abs(final)
     let settle_us = (index + window - start) * step * 1e6
@@ -58,8 +61,10 @@ while index + window < first
   let index = index + window
 end
 
-* Fail the run when the last window is still off, since no settling was seen
-if settle_us > (index - start - 1) * step * 1e6
+* Fail the run when the current still moves after half of the record
+* A slow wake-up also reads as settled just before the final window, so a settling time
+* past 3 us leaves the final value itself in doubt.
+if settle_us > 3
   echo error: the current in the source choke is still off by more than 1 % at 3 us
 end
 let m1_ma = final * 1e3

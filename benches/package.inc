@@ -17,16 +17,20 @@ lvdd vdd_ext vdd_wire 1n
 rvdd vdd_wire vddi 0.2
 lvss vssi 0 0.2n
 
-* Reference current with its source resistance
-iref 0 iref 20u
-rref iref 0 10meg
+* Reference current from a PMOS mirror on a supply of its own
+* The pin then meets a real source's compliance, and i(vsupply) stays the LNA's own current.
+vrefsupply ref_vdd 0 {vdd}
+iref_set ref_gate 0 20u
+xref_d ref_gate ref_gate ref_vdd ref_vdd sky130_fd_pr__pfet_01v8 l=2 w=160 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+xref_m ref_out ref_gate ref_vdd ref_vdd sky130_fd_pr__pfet_01v8 l=2 w=160 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+viref ref_out iref 0
 
-* Power-down and code drivers
+* Power-down and code drivers at 1.8 V CMOS levels, whatever the supply
 rpd pd_drive pd 1k
-vcode3 code3_drive 0 {code3 * vdd}
-vcode2 code2_drive 0 {code2 * vdd}
-vcode1 code1_drive 0 {code1 * vdd}
-vcode0 code0_drive 0 {code0 * vdd}
+vcode3 code3_drive 0 {code3 * 1.8}
+vcode2 code2_drive 0 {code2 * 1.8}
+vcode1 code1_drive 0 {code1 * 1.8}
+vcode0 code0_drive 0 {code0 * 1.8}
 rcode3 code3_drive code3 1k
 rcode2 code2_drive code2 1k
 rcode1 code1_drive code1 1k

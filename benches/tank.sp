@@ -8,15 +8,25 @@ vgen gen 0 dc 0 ac 1
 vpd pd_drive 0 0
 
 * Same LNA on ideal supplies, fed the same way
-xideal rfin_i out_i iref_i pd code3 code2 code1 code0 vdd_ideal 0 lna
+* It has its own PD and code drivers and its own output of the reference mirror.
+xideal rfin_i out_i iref_i pd_i code3_i code2_i code1_i code0_i vdd_ideal 0 lna
 videal vdd_ideal 0 {vdd}
 rsrc_i gen src_i 50
 lbond_i src_i bond_i 1.5n
 rbond_i bond_i rfin_i 0.5
 rpad_i rfin_i pad_i 10
 cpad_i pad_i 0 0.5p
-iref_i 0 iref_i 20u
-rref_i iref_i 0 10meg
+xref_mi iref_i ref_gate ref_vdd ref_vdd sky130_fd_pr__pfet_01v8 l=2 w=160 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+vpd_i pd_drive_i 0 0
+rpd_i pd_drive_i pd_i 1k
+vcode3_i code3_drive_i 0 {code3 * 1.8}
+vcode2_i code2_drive_i 0 {code2 * 1.8}
+vcode1_i code1_drive_i 0 {code1 * 1.8}
+vcode0_i code0_drive_i 0 {code0 * 1.8}
+rcode3_i code3_drive_i code3_i 1k
+rcode2_i code2_drive_i code2_i 1k
+rcode1_i code1_drive_i code1_i 1k
+rcode0_i code0_drive_i code0_i 1k
 xmixer_i 0 out_i 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xcmix_i out_i 0 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 

@@ -11,12 +11,12 @@ C {devices/ipin.sym} 40 -320 0 0 {name=p3 lab=VB_SF}
 C {devices/ipin.sym} 40 -280 0 0 {name=p4 lab=PD}
 C {devices/iopin.sym} 40 -240 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} 40 -200 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M_SF W=60 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=M_SF W=60 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l2 lab=DRAIN}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l3 lab=OUT}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l4 lab=VSS}
-T {wide for g_m, so its own and the sink noise stay small at DRAIN} 340 -260 0 0 0.2 0.2 {}
+T {wide for g_m, so its own and the sink noise stay small at DRAIN; low VT lifts OUT about 0.1 V for M_SK's headroom} 340 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -300 0 0 {name=M_SK W=100 L=1 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -330 0 1 {name=l5 lab=OUT}
 C {devices/lab_pin.sym} 600 -300 0 0 {name=l6 lab=VB_SF}

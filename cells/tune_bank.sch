@@ -9,8 +9,9 @@ C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=CODE3}
 C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=CODE2}
 C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=CODE1}
 C {devices/ipin.sym} -400 -240 0 0 {name=p5 lab=CODE0}
-C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=VDD}
-C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=VSS}
+C {devices/ipin.sym} -400 -200 0 0 {name=p6 lab=VOFF}
+C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=VDD}
+C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -300 0 0 {name=C_FIX model=cap_mim_m3_1 W=27.1 L=27.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 -330 0 1 {name=l1 lab=DRAIN}
 C {devices/lab_pin.sym} -100 -270 0 1 {name=l2 lab=VSS}
@@ -37,9 +38,9 @@ T {90 kohm, under 2 % of tank loss} 2890 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3080 150 0 0 {name=M_INVP0 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3100 120 0 1 {name=l14 lab=CODEB0}
 C {devices/lab_pin.sym} 3060 150 0 0 {name=l15 lab=CODE0}
-C {devices/lab_pin.sym} 3100 180 0 1 {name=l16 lab=VDD}
+C {devices/lab_pin.sym} 3100 180 0 1 {name=l16 lab=VOFF}
 C {devices/lab_pin.sym} 3100 150 0 1 {name=l17 lab=VDD}
-T {minimum inverter, drives R_B only} 3140 190 0 0 0.2 0.2 {}
+T {minimum inverter on VOFF, drives R_B only, so an off middle node sits at VOFF, below VDD} 3140 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3080 300 0 0 {name=M_INVN0 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3100 270 0 1 {name=l18 lab=CODEB0}
 C {devices/lab_pin.sym} 3060 300 0 0 {name=l19 lab=CODE0}
@@ -68,9 +69,9 @@ T {90 kohm, under 2 % of tank loss} 1990 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2180 150 0 0 {name=M_INVP1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 120 0 1 {name=l33 lab=CODEB1}
 C {devices/lab_pin.sym} 2160 150 0 0 {name=l34 lab=CODE1}
-C {devices/lab_pin.sym} 2200 180 0 1 {name=l35 lab=VDD}
+C {devices/lab_pin.sym} 2200 180 0 1 {name=l35 lab=VOFF}
 C {devices/lab_pin.sym} 2200 150 0 1 {name=l36 lab=VDD}
-T {minimum inverter, drives R_B only} 2240 190 0 0 0.2 0.2 {}
+T {minimum inverter on VOFF, drives R_B only, so an off middle node sits at VOFF, below VDD} 2240 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2180 300 0 0 {name=M_INVN1 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 270 0 1 {name=l37 lab=CODEB1}
 C {devices/lab_pin.sym} 2160 300 0 0 {name=l38 lab=CODE1}
@@ -99,9 +100,9 @@ T {90 kohm, under 2 % of tank loss} 1090 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 150 0 0 {name=M_INVP2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 120 0 1 {name=l52 lab=CODEB2}
 C {devices/lab_pin.sym} 1260 150 0 0 {name=l53 lab=CODE2}
-C {devices/lab_pin.sym} 1300 180 0 1 {name=l54 lab=VDD}
+C {devices/lab_pin.sym} 1300 180 0 1 {name=l54 lab=VOFF}
 C {devices/lab_pin.sym} 1300 150 0 1 {name=l55 lab=VDD}
-T {minimum inverter, drives R_B only} 1340 190 0 0 0.2 0.2 {}
+T {minimum inverter on VOFF, drives R_B only, so an off middle node sits at VOFF, below VDD} 1340 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 300 0 0 {name=M_INVN2 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 270 0 1 {name=l56 lab=CODEB2}
 C {devices/lab_pin.sym} 1260 300 0 0 {name=l57 lab=CODE2}
@@ -130,9 +131,9 @@ T {90 kohm, under 2 % of tank loss} 190 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 380 150 0 0 {name=M_INVP3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 400 120 0 1 {name=l71 lab=CODEB3}
 C {devices/lab_pin.sym} 360 150 0 0 {name=l72 lab=CODE3}
-C {devices/lab_pin.sym} 400 180 0 1 {name=l73 lab=VDD}
+C {devices/lab_pin.sym} 400 180 0 1 {name=l73 lab=VOFF}
 C {devices/lab_pin.sym} 400 150 0 1 {name=l74 lab=VDD}
-T {minimum inverter, drives R_B only} 440 190 0 0 0.2 0.2 {}
+T {minimum inverter on VOFF, drives R_B only, so an off middle node sits at VOFF, below VDD} 440 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 380 300 0 0 {name=M_INVN3 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 400 270 0 1 {name=l75 lab=CODEB3}
 C {devices/lab_pin.sym} 360 300 0 0 {name=l76 lab=CODE3}
@@ -143,12 +144,12 @@ C {devices/capa.sym} 600 200 0 0 {name=CW_MID3 m=1 value=16f}
 C {devices/lab_pin.sym} 600 170 0 1 {name=l79 lab=MID3}
 C {devices/lab_pin.sym} 600 230 0 1 {name=l80 lab=VSS}
 T {estimated wire load} 640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=M_RET W=10 L=10 nf=1 mult=224 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=M_RET W=200 L=2 nf=10 mult=56 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -330 0 1 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 620 -270 0 1 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 620 -300 0 1 {name=l84 lab=VSS}
-T {224 x 0.79 pF gate, 177 pF} 660 -260 0 0 0.2 0.2 {}
+T {56 x 10 fingers of 20 x 2 um, 177 pF; the short L keeps the channel resistance well under the reactance at f0} 660 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -300 0 0 {name=C_RET model=cap_mim_m3_1 W=20 L=20 MF=56 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -330 0 1 {name=l85 lab=VDD}
 C {devices/lab_pin.sym} 900 -270 0 1 {name=l86 lab=VSS}
@@ -157,7 +158,7 @@ C {sky130_fd_pr/res_generic_po.sym} 1300 -400 0 0 {name=R_DAMP W=14 L=1 model=re
 C {devices/lab_pin.sym} 1300 -430 0 1 {name=l87 lab=VDD}
 C {devices/lab_pin.sym} 1300 -370 0 1 {name=l88 lab=DAMP}
 T {3.4 ohm, 1.45 sqrt(L/C) with 1.2 nH package and C_DAMP = C_RET} 1340 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=M_DAMP W=10 L=10 nf=1 mult=224 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=M_DAMP W=200 L=2 nf=10 mult=56 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -330 0 1 {name=l89 lab=VSS}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l90 lab=DAMP}
 C {devices/lab_pin.sym} 1520 -270 0 1 {name=l91 lab=VSS}

@@ -114,13 +114,78 @@ signoff/lna.toml`` on the schematic netlists, see the README).
        planted fault pd_unconnected (PD of the three leaves tied to VSS at the
        top level) draws 1557 uA at tt and fails the powerdown row.
    * - 11
-     - Change after the review: power-down through the cascode. Cases worked
-       through: a reference that stays on in power-down, and one that turns
-       off with the LNA.
+     - Change after the review: power-down through the cascode, with the
+       replica left running from IREF. It was replaced by the power-down
+       change below, because the IREF pin then took 20 uA in power-down.
      - low
-     - In power-down the replica keeps running from IREF, MS_PASS opens the
-       VCAS output and M_PD2 turns M1C off. The replica's current comes from
-       the reference, not from VDD. A reference that turns off as well brings
-       back the charge of C_G from IREF alone, about 2.6 us at ss_cold.
-     - function and powerdown benches: power-down current at most 0.23 uA,
-       wake-up at most 1.72 us; the design notes keep the slow start's figures.
+     - See the power-down change.
+     - See the power-down change.
+
+Review of the power-down change
+-------------------------------
+
+Power-down now turns the replica off as well (case L1 below), which brings back the
+charge of C_G on every wake-up. The change that meets the wake-up budget was
+reviewed before it was built by a reviewer who had no part in it and was given
+only the specification, the architecture and the change. The change: IREF enters
+through a PMOS pass switch onto VCAS; MRC is a diode on VCAS, stacked on MR; a
+low-VT follower MF from VDD drives VBIAS, so that C_G is charged from the supply
+through R_G rather than from IREF; a diode MD sets MF's current. The bank's off
+middle nodes take their bias from VCAS through a new tune_bank port VOFF, M_SF
+becomes low-VT, and the MOS capacitors of C_RET are drawn at L = 2 um. The
+reviewer built the change from its description and ran short ngspice cases of the
+four leaves at seven corners; the findings and their fixes are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - R1
+     - The pass switch (L 0.15 um) is off only while PD equals the IREF pin
+       voltage. PD is a 1.8 V CMOS input; at ff_hot with VDD at 1.98 V and PD at
+       1.8 V, the pin sits at 1.97 V and the switch leaks 1.23 uA into the VCAS
+       pull-down, against the 1 uA row.
+     - medium
+     - MS_IN drawn as L 0.5 um, W 16 um (2.6 pA in the reviewer's case, the
+       same drop when on). Every bench drives PD and the code pins at 1.8 V.
+     - powerdown bench, row reference_power_down, PD at 1.8 V at every corner.
+   * - R2
+     - VCAS and the IREF pin sit at 1.40 to 1.42 V at ss_cold on a 1.6 V
+       supply, leaving 0.18 to 0.20 V to the reference. The bench's 40 um
+       PMOS reference then gave 19.1 to 19.3 uA, and with 3 sigma threshold
+       offsets on MF and MR 18.9 uA, about 5 % short.
+     - low
+     - The bench reference is a 160 um PMOS mirror (19.5 uA at 1.40 V). The
+       datasheet states the pin's compliance.
+     - bias bench, row m1_current at 1.6 and 1.98 V.
+   * - R3
+     - C_X does not set the loop's dominant pole. R_C and C_C do, through the
+       R_C C_C zero at 5.8 MHz; removing C_X moved the phase margin by 4 to 5
+       degrees only. Resizing R_C or C_C later changes the loop.
+     - low
+     - R_C and C_C are named as the loop's compensation in cg_stage; C_X stays
+       as the RF bypass of VCAS, which also carries the bank's off bias.
+     - stability bench, IREF and PD kicks at three codes: decay of 57.6 dB or
+       more on the schematic.
+   * - R4
+     - The 10 % budget of M1's current leaves out the mismatch between MR and
+       M1: MR's threshold sigma of 4.5 mV gives about 7.8 % of M1's current.
+     - low
+     - None in the circuit; gain and S11 hold from 18.4 to 20.0 dB and -18.8 dB
+       at 3 sigma. The datasheet gives the mismatch term beside the corners.
+     - yield row, 200 samples with mismatch at 1.6 V and 85 C.
+
+The reviewer also checked and found sound: the loop's phase margin (88 to 116
+degrees at seven corners, three codes and skewed passives), a single operating
+point with no latch-up at start, wake-up of 0.89 to 1.32 us, the leakage of
+every branch in power-down, the off middle nodes (1.17 V peak at ff_hot, 1.69 V
+at ss_cold with a -20 dBm tone), M_SK's headroom at -20 dBm, and the noise that
+VCAS couples into the tank through the off bank branches (0.09 % of the input
+noise at ss_hot). M_SF's gate reaches 2.37 V against its body at the positive
+peaks of DRAIN, while its channel is inverted, so its oxide sees only the
+gate-source and gate-drain voltages; the strong-signal bench judges those.

@@ -30,10 +30,11 @@ BOLTZMANN = 1.380649e-23
 TEMPERATURE = 300.15
 TONE = 868.3e6
 
-# Function bench grid: ten and 87 tone cycles on 20 ps
+# Function bench grid: ten and 87 tone cycles on 20 ps, final current 6 us after PD falls
 STEP = 20e-12
 WINDOW = 576 * STEP
 SPAN = 5010 * STEP
+SETTLED = 6e-6
 
 
 @pytest.fixture(scope="module")
@@ -58,7 +59,7 @@ def without_lna(lines):
     return lines[:heads[0]] + lines[tails[0] + 1:]
 
 
-def simulate(folder, bench, standin, names, passes=({},), label=""):
+def simulate(folder, bench, standin, names, passes=({},), label="", prints=1):
     """Run a bench's own control block once for each set of stand-in values, and return what it printed."""
     bench_path = BENCHES / f"{bench}.sp"
 
@@ -82,7 +83,7 @@ def simulate(folder, bench, standin, names, passes=({},), label=""):
     environ = dict(os.environ) | {"SPICE_USERINIT_DIR": str(CASES)}
     found = deck.run(path, folder, names, environ=environ)
     for name in names:
-        assert len(found[name]) == len(passes), f"{name} printed {len(found[name])} times"
+        assert len(found[name]) == prints * len(passes), f"{name} printed {len(found[name])} times"
     return found
 
 
@@ -126,9 +127,9 @@ def rise_mean(tau, begin, end):
 
 def settle_us(tau):
     """End of the last ten-cycle window, counted from PD falling, that is off by more than 1 %."""
-    final = rise_mean(tau, 3e-6, 3e-6 + SPAN)
+    final = rise_mean(tau, SETTLED, SETTLED + SPAN)
     settled = 0.0
-    for index in range(int(3e-6 / WINDOW)):
+    for index in range(int(SETTLED / WINDOW)):
         begin, end = index * WINDOW, (index + 1) * WINDOW
         if abs(rise_mean(tau, begin, end) - final) > 0.01 * final:
             settled = end * 1e6
@@ -198,7 +199,7 @@ def test_function_supply_current(function):
     print("0.3 uA with PD high, 1.25 mA once awake")
     assert function["idd_pd_ua"] == [pytest.approx(0.3, abs=1e-4)] * 2
     for tau, idd in zip((0.3e-6, 0.25e-6), function["idd_ma"]):
-        assert idd == pytest.approx(1.25 * rise_mean(tau, 3e-6, 3e-6 + SPAN), abs=1e-5)
+        assert idd == pytest.approx(1.25 * rise_mean(tau, SETTLED, SETTLED + SPAN), abs=1e-5)
 
 
 def test_function_tone_gain(function):
@@ -224,7 +225,7 @@ def test_function_settle(function):
 def test_function_m1_current(function):
     print("M1's current in the source choke")
     for tau, current in zip((0.3e-6, 0.25e-6), function["m1_ma"]):
-        assert current == pytest.approx(1.25 * rise_mean(tau, 3e-6, 3e-6 + SPAN), abs=1e-4)
+        assert current == pytest.approx(1.25 * rise_mean(tau, SETTLED, SETTLED + SPAN), abs=1e-4)
 
 
 def test_function_never_settles_fails(kit):
@@ -241,25 +242,61 @@ def test_function_without_choke_fails(kit):
 
 
 # stability bench
-STABILITY_NAMES = ["kick_decay_db", "step_decay_db", "ring_decay_db"]
-STABILITY_DECAYS = [(60, 45), (50, 70)]
+# The bench runs three bank codes; the stand-in ignores the code, so each pass prints three times.
+STABILITY_NAMES = ["kick_decay_db", "step_decay_db", "iref_decay_db", "pd_decay_db", "ring_decay_db"]
+STABILITY_CODES = 3
+STABILITY_KICKS = ("kick", "step", "iref", "pd")
+STABILITY_SPANS = {"kick": 290e-9, "step": 290e-9, "iref": 1000e-9, "pd": 2000e-9}
+STABILITY_DECAYS = [(60, 45, 55, 70), (50, 70, 65, 48), (70, 60, 42, 65)]
+STABILITY_LIMIT = 40
+IREF_DELAY = 5e-9
+
+
+def read_decay(kick, decay):
+    """The decay the bench should read for a ring that decays by decay over its kick's span.
+
+    The bench's reference mirror turns the 1 % step into a ramp of about 15 ns, which starts the
+    reference ring about 5 ns late, so its late windows see 5 ns less decay.
+    """
+    if kick != "iref":
+        return decay
+    return decay * (STABILITY_SPANS[kick] - IREF_DELAY) / STABILITY_SPANS[kick]
+
+
+def stability_pass(decays):
+    return {f"{kick}_tau": tau_for(decay, STABILITY_SPANS[kick]) for kick, decay in zip(STABILITY_KICKS, decays)}
 
 
 @pytest.fixture(scope="module")
 def stability(kit):
-    passes = [{"kick_tau": tau_for(kick, 90e-9), "step_tau": tau_for(step, 190e-9)} for kick, step in STABILITY_DECAYS]
-    return simulate(kit, "stability", "ringing", STABILITY_NAMES, passes)
+    passes = [stability_pass(decays) for decays in STABILITY_DECAYS]
+    return simulate(kit, "stability", "ringing", STABILITY_NAMES, passes, prints=STABILITY_CODES)
 
 
 def test_stability_decays(stability):
-    print("kick 60 dB and step 45 dB, then kick 50 dB and step 70 dB")
-    assert stability["kick_decay_db"] == [pytest.approx(kick, abs=0.01) for kick, _ in STABILITY_DECAYS]
-    assert stability["step_decay_db"] == [pytest.approx(step, abs=0.01) for _, step in STABILITY_DECAYS]
+    print("four rings of known decay, three sets")
+
+    for index, kick in enumerate(STABILITY_KICKS):
+        expected = [read_decay(kick, decays[index]) for decays in STABILITY_DECAYS for _ in range(STABILITY_CODES)]
+        assert stability[f"{kick}_decay_db"] == [pytest.approx(value, abs=0.03) for value in expected]
 
 
 def test_stability_takes_lower_decay(stability):
-    print("lower decay from the step, then from the kick")
-    assert stability["ring_decay_db"] == [pytest.approx(45, abs=0.01), pytest.approx(50, abs=0.01)]
+    print("least decay from the step, then PD, then the reference")
+    expected = [min(read_decay(kick, decay) for kick, decay in zip(STABILITY_KICKS, decays))
+                for decays in STABILITY_DECAYS for _ in range(STABILITY_CODES)]
+    assert [round(value) for value in expected[::STABILITY_CODES]] == [45, 48, 42]
+    assert stability["ring_decay_db"] == [pytest.approx(value, abs=0.03) for value in expected]
+
+
+def test_stability_growing_mode_fails(kit):
+    print("a mode seeded at 1e-4 of the input kick, growing with a 200 ns time constant")
+    values = stability_pass((80, 60, 60, 60)) | {"grow": 1e-4, "grow_tau": 200e-9}
+    found = simulate(kit, "stability", "ringing", STABILITY_NAMES, [values], label="_growing",
+                     prints=STABILITY_CODES)
+    print(f"ring_decay_db = {found['ring_decay_db']}")
+    assert all(value < 0 for value in found["kick_decay_db"])
+    assert all(value < STABILITY_LIMIT for value in found["ring_decay_db"])
 
 
 # tank bench
@@ -310,13 +347,18 @@ def test_tank_supply_loss(tank):
 # powerdown bench
 @pytest.fixture(scope="module")
 def powerdown(kit):
-    return simulate(kit, "powerdown", "supply", ["idd_pd_ua", "out_pd_v"])
+    return simulate(kit, "powerdown", "supply", ["idd_pd_ua", "iref_pd_ua", "out_pd_v"], prints=2)
 
 
 def test_powerdown_current(powerdown):
-    print("0.2 uA for PD and 0.1 uA for each unit of code 1111")
-    assert powerdown["idd_pd_ua"] == [pytest.approx(0.2 + 0.1 * 15, abs=1e-4)]
-    assert powerdown["out_pd_v"] == [pytest.approx(0.3, abs=1e-6)]
+    print("0.2 uA for PD and 0.1 uA for each unit of code 1111, then code 0000")
+    assert powerdown["idd_pd_ua"] == [pytest.approx(0.2 + 0.1 * 15, abs=1e-4), pytest.approx(0.2, abs=1e-4)]
+    assert powerdown["out_pd_v"] == [pytest.approx(0.3, abs=1e-6)] * 2
+
+
+def test_powerdown_reference_pin(powerdown):
+    print("0.3 uA into the reference pin at both codes")
+    assert powerdown["iref_pd_ua"] == [pytest.approx(0.3, abs=1e-4)] * 2
 
 
 # bias bench

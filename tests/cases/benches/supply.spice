@@ -1,6 +1,6 @@
 * Stand-in LNA with known supply currents and bias voltages
 
-.param im1=0.987m rload=3.6k ileak=0.2u ibit=0.1u
+.param im1=0.987m rload=3.6k ileak=0.2u ibit=0.1u ipin=0.3u
 
 .subckt lna RFIN OUT IREF PD CODE3 CODE2 CODE1 CODE0 VDD VSS
 
@@ -23,7 +23,8 @@ vcas VCAS VSS 0.9
 xstage VSS stage
 bout OUT 0 v = 0.7 - 0.4 * v(PD) / {vdd}
 
-riref IREF VSS 10k
+* Reference pin: 10 kohm while PD is low, ipin while PD is high
+bpin IREF VSS i = (1 - v(PD) / {vdd}) * v(IREF, VSS) / 10k + v(PD) / {vdd} * {ipin}
 .ends lna
 
 * Stage with its internal node MID
