@@ -9,9 +9,9 @@ NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 LAYOUTS := $(foreach leaf,$(LEAVES),build/layout/$(leaf)/$(leaf).mag)
 
 .SECONDEXPANSION:
-.PHONY: all netlists layout sim check test signoff crossings plots clean
+.PHONY: all netlists layout extract sim check test signoff crossings plots clean
 
-all: netlists layout
+all: netlists layout extract
 
 # Leaf netlists
 netlists: $(NETLISTS)
@@ -33,31 +33,42 @@ build/layout/%.mag: layout/$$(notdir $$*).tcl
 		|| { cat $(notdir $*).log; exit 1; }
 	@test -s $@ || { echo "magic wrote no layout for $(notdir $*)"; exit 1; }
 
+# Leaf extractions with parallel device fingers merged, which the LNA's benches simulate
+MERGED := $(LEAVES:%=build/merged/%.spice)
+extract: $(MERGED)
+
+build/merged/%.spice: build/layout/$$*/$$*.mag build/netlists/%.spice signoff/%.toml
+	@echo "extract $*"
+	@signoff extract signoff/$*.toml $* > build/extracted.$*.log 2>&1 || { cat build/extracted.$*.log; exit 1; }
+	@$(PYTHON) -m hootgate.merge build/extracted/$*.spice $@
+
 # Main job: the LNA at tt
-sim: netlists
+sim: netlists layout extract
 	signoff sim signoff/lna.toml ac noise function --corner tt
 
 # Shortest benches at the range crossings, outside CI
 CROSSINGS := ff_hot_low,ff_cold_high,tt_passives_high,tt_passives_low,ss_hot_high,ss_cold_low
-crossings: netlists
+crossings: netlists layout extract
 	signoff sim benches/crossings.toml ac noise bias powerdown function stability --corner $(CROSSINGS)
 
-# Datasheet plots, which need matplotlib
-plots: netlists
+# Datasheet plots, which need matplotlib, and the layout picture, which needs klayout
+PYTHON_EXE ?= python3
+plots: netlists layout extract
 	$(PYTHON) doc/plots/m1_sweep.py
 	$(PYTHON) doc/plots/response.py
+	$(PYTHON_EXE) doc/plots/layout.py
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout extract
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-check: netlists layout test signoff
+check: netlists layout extract test signoff
 
 clean:
 	rm -rf build

@@ -99,20 +99,3 @@ C {devices/lab_pin.sym} 920 220 0 0 {name=l55 lab=PD}
 C {devices/lab_pin.sym} 960 250 0 1 {name=l56 lab=VSS}
 C {devices/lab_pin.sym} 960 220 0 1 {name=l57 lab=VSS}
 T {same as MS_CAS} 980 260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 480 0 0 {name=CW_VBIAS value=20f m=1}
-C {devices/lab_pin.sym} 300 450 0 1 {name=l58 lab=VBIAS}
-C {devices/lab_pin.sym} 300 510 0 1 {name=l59 lab=VSS}
-T {estimated wire load} 340 520 0 0 0.2 0.2 {}
-C {devices/capa.sym} 620 480 0 0 {name=CW_VCAS value=20f m=1}
-C {devices/lab_pin.sym} 620 450 0 1 {name=l60 lab=VCAS}
-C {devices/lab_pin.sym} 620 510 0 1 {name=l61 lab=VSS}
-T {estimated wire load} 660 520 0 0 0.2 0.2 {}
-C {devices/capa.sym} 940 480 0 0 {name=CW_VB_SF value=20f m=1}
-C {devices/lab_pin.sym} 940 450 0 1 {name=l62 lab=VB_SF}
-C {devices/lab_pin.sym} 940 510 0 1 {name=l63 lab=VSS}
-T {estimated wire load} 980 520 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1260 480 0 0 {name=CW_PMOS_GATE value=10f m=1}
-C {devices/lab_pin.sym} 1260 450 0 1 {name=l64 lab=PMOS_GATE}
-C {devices/lab_pin.sym} 1260 510 0 1 {name=l65 lab=VSS}
-T {estimated wire load} 1300 520 0 0 0.2 0.2 {}
-T {CW_ capacitors are estimated wire loads and go once the layout is extracted} 40 360 0 0 0.25 0.25 {}

@@ -24,15 +24,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -300 0 0 {name=C_C W=30 L=30 MF=3 model=c
 T {C_C: 5.5 pF grounds the cascode gate at f0} -160 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=M_PD2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {M_PD2: small, pulls M1C's gate low in power-down, which turns the stage off at once} 380 -220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 100 0 0 {name=CW_RFIN value=30f}
-T {CW_RFIN: estimated wire load} 640 80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 100 0 0 {name=CW_DRAIN value=20f}
-T {CW_DRAIN: estimated wire load} 760 80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 100 0 0 {name=CW_GATE1 value=10f}
-T {CW_GATE1: estimated wire load} 880 80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 960 100 0 0 {name=CW_GATE2 value=10f}
-T {CW_GATE2: estimated wire load} 1000 80 0 0 0.2 0.2 {}
-T {Estimated wire loads, removed once the block is drawn} 600 20 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 lab=DRAIN}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=GATE2}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 lab=MID}
@@ -55,11 +46,3 @@ C {devices/lab_pin.sym} 320 -230 0 1 {name=l23 lab=GATE2}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l24 lab=PD}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l25 lab=VSS}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l26 lab=VSS}
-C {devices/lab_pin.sym} 600 70 0 1 {name=l27 lab=RFIN}
-C {devices/lab_pin.sym} 600 130 0 1 {name=l28 lab=VSS}
-C {devices/lab_pin.sym} 720 70 0 1 {name=l29 lab=DRAIN}
-C {devices/lab_pin.sym} 720 130 0 1 {name=l30 lab=VSS}
-C {devices/lab_pin.sym} 840 70 0 1 {name=l31 lab=GATE1}
-C {devices/lab_pin.sym} 840 130 0 1 {name=l32 lab=VSS}
-C {devices/lab_pin.sym} 960 70 0 1 {name=l33 lab=GATE2}
-C {devices/lab_pin.sym} 960 130 0 1 {name=l34 lab=VSS}

@@ -29,21 +29,8 @@ C {devices/lab_pin.sym} 920 -300 0 0 {name=l10 lab=PD}
 C {devices/lab_pin.sym} 960 -270 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 960 -300 0 1 {name=l12 lab=VSS}
 T {small and long for low leakage} 980 -260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1260 -300 0 0 {name=CW_OUT value=30f m=1}
-C {devices/lab_pin.sym} 1260 -330 0 0 {name=l13 lab=OUT}
-C {devices/lab_pin.sym} 1260 -270 0 0 {name=l14 lab=VSS}
-T {estimated wire load} 1300 -260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 -40 0 0 {name=CW_VB_SF value=20f m=1}
-C {devices/lab_pin.sym} 300 -70 0 0 {name=l15 lab=VB_SF}
-C {devices/lab_pin.sym} 300 -10 0 0 {name=l16 lab=VSS}
-T {estimated wire load} 340 0 0 0 0.2 0.2 {}
-C {devices/capa.sym} 620 -40 0 0 {name=CW_DRAIN value=10f m=1}
-C {devices/lab_pin.sym} 620 -70 0 0 {name=l17 lab=DRAIN}
-C {devices/lab_pin.sym} 620 -10 0 0 {name=l18 lab=VSS}
-T {estimated wire load} 660 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 940 -40 0 0 {name=R_DEG W=17.25 L=31 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 940 -70 0 0 {name=l30 lab=SINK_SOURCE}
 C {devices/lab_pin.sym} 940 -10 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 920 -40 0 0 {name=l32 lab=VSS}
 T {25 x the width of R_BDEG, 0.3 V of degeneration cuts the sink noise} 980 0 0 0 0.2 0.2 {}
-T {CW_ capacitors are estimated wire loads and go once the layout is extracted} 40 360 0 0 0.25 0.25 {}

@@ -16,10 +16,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -300 0 0 {name=C_FIX model=cap_mim_m3_1 W
 C {devices/lab_pin.sym} -100 -330 0 1 {name=l1 lab=DRAIN}
 C {devices/lab_pin.sym} -100 -270 0 1 {name=l2 lab=VSS}
 T {C_FIX: centres the tank on 868.3 MHz near code 8 at tt, with the devices and wires} -60 -260 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 -300 0 0 {name=CW_DRAIN m=1 value=20f}
-C {devices/lab_pin.sym} 200 -330 0 1 {name=l3 lab=DRAIN}
-C {devices/lab_pin.sym} 200 -270 0 1 {name=l4 lab=VSS}
-T {estimated wire load} 240 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=C_B0 model=cap_mim_m3_1 W=5.9 L=5.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 -30 0 1 {name=l5 lab=MID0}
 C {devices/lab_pin.sym} 2600 30 0 1 {name=l6 lab=DRAIN}
@@ -47,10 +43,6 @@ C {devices/lab_pin.sym} 3060 300 0 0 {name=l19 lab=CODE0}
 C {devices/lab_pin.sym} 3100 330 0 1 {name=l20 lab=VSS}
 C {devices/lab_pin.sym} 3100 300 0 1 {name=l21 lab=VSS}
 T {minimum inverter} 3140 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3300 200 0 0 {name=CW_MID0 m=1 value=2f}
-C {devices/lab_pin.sym} 3300 170 0 1 {name=l22 lab=MID0}
-C {devices/lab_pin.sym} 3300 230 0 1 {name=l23 lab=VSS}
-T {estimated wire load} 3340 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 0 0 0 {name=C_B1 model=cap_mim_m3_1 W=5.9 L=5.9 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l24 lab=MID1}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l25 lab=DRAIN}
@@ -78,10 +70,6 @@ C {devices/lab_pin.sym} 2160 300 0 0 {name=l38 lab=CODE1}
 C {devices/lab_pin.sym} 2200 330 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 2200 300 0 1 {name=l40 lab=VSS}
 T {minimum inverter} 2240 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 200 0 0 {name=CW_MID1 m=1 value=4f}
-C {devices/lab_pin.sym} 2400 170 0 1 {name=l41 lab=MID1}
-C {devices/lab_pin.sym} 2400 230 0 1 {name=l42 lab=VSS}
-T {estimated wire load} 2440 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C_B2 model=cap_mim_m3_1 W=5.9 L=5.9 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l43 lab=MID2}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l44 lab=DRAIN}
@@ -109,10 +97,6 @@ C {devices/lab_pin.sym} 1260 300 0 0 {name=l57 lab=CODE2}
 C {devices/lab_pin.sym} 1300 330 0 1 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 1300 300 0 1 {name=l59 lab=VSS}
 T {minimum inverter} 1340 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 200 0 0 {name=CW_MID2 m=1 value=8f}
-C {devices/lab_pin.sym} 1500 170 0 1 {name=l60 lab=MID2}
-C {devices/lab_pin.sym} 1500 230 0 1 {name=l61 lab=VSS}
-T {estimated wire load} 1540 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 0 0 0 {name=C_B3 model=cap_mim_m3_1 W=5.9 L=5.9 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} -100 -30 0 1 {name=l62 lab=MID3}
 C {devices/lab_pin.sym} -100 30 0 1 {name=l63 lab=DRAIN}
@@ -140,10 +124,6 @@ C {devices/lab_pin.sym} 360 300 0 0 {name=l76 lab=CODE3}
 C {devices/lab_pin.sym} 400 330 0 1 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 400 300 0 1 {name=l78 lab=VSS}
 T {minimum inverter} 440 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 200 0 0 {name=CW_MID3 m=1 value=16f}
-C {devices/lab_pin.sym} 600 170 0 1 {name=l79 lab=MID3}
-C {devices/lab_pin.sym} 600 230 0 1 {name=l80 lab=VSS}
-T {estimated wire load} 640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=M_RET W=200 L=2 nf=10 mult=56 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -330 0 1 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l82 lab=VDD}

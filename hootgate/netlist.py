@@ -138,12 +138,12 @@ def number(text):
 
 
 def sizes(line):
-    """w, l, nf and the multiplier of a MOS line, in um where the netlist gives metres."""
+    """w, l, nf and the copies (m) of a MOS line, in um where the netlist gives metres."""
     found = {name.lower(): number(value) for name, value in SIZE.findall(line)}
     for name in ("w", "l"):
         if name not in found:
             raise Failure(f"no {name} on {line[:80]!r}")
         if found[name] < 1e-3:
             found[name] *= 1e6
-    copies = found.get("m", 1.0) * found.get("mult", 1.0)
-    return found["w"], found["l"], found.get("nf", 1.0), copies
+    # m multiplies the device in ngspice; the kit's mult only scales its mismatch
+    return found["w"], found["l"], found.get("nf", 1.0), found.get("m", 1.0)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hootgate import Failure, gate_noise, netlist, raw, strong
+from hootgate import Failure, gate_noise, merge, netlist, raw, strong
 
 CASES = Path(__file__).parent / "cases" / "devices"
 
@@ -42,7 +42,8 @@ def test_unclosed_subcircuit_fails():
 
 @pytest.mark.parametrize("text, expected", [("w=4 l=0.15 nf=2", (4, 0.15, 2, 1)),
                                             ("W=4e-6 L=150n m=3", (4, 0.15, 1, 3)),
-                                            ("l=0.5 w=20 nf=4 mult=2 m=1", (20, 0.5, 4, 2))])
+                                            ("l=0.5 w=20 nf=4 mult=2 m=1", (20, 0.5, 4, 1)),
+                                            ("w=4 l=0.15 mult=100 m=100", (4, 0.15, 1, 100))])
 def test_sizes(text, expected):
     print(f"sizes of {text}")
     assert netlist.sizes(f"x1 d g s b sky130_fd_pr__nfet_01v8 {text}") == pytest.approx(expected)
@@ -154,3 +155,39 @@ def test_raw_missing_fails(tmp_path):
     print("no raw file")
     with pytest.raises(Failure, match="no raw file"):
         raw.read(tmp_path / "none.raw")
+
+
+# Merging parallel fingers
+def test_merge_parallel_fingers():
+    print("three equal fingers, one with drain and source swapped, beside an unequal one")
+    text, before, after = merge.merge(read("extracted.spice"))
+    lines = text.lower().splitlines()
+    assert (before, after) == (7, 4)
+    assert "x0 in gate out vss sky130_fd_pr__nfet_01v8 ad=0.66 pd=4.33 as=0.66 ps=4.33 w=4 l=0.15 mult=3 m=3" in lines
+    assert any(line.startswith("x3 in gate out vss") and "mult" not in line for line in lines)
+    assert "x4 gate vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30 mult=2 m=2" in lines
+    assert "cw0 gate out 1.5e-15" in lines
+
+
+def test_merge_leaves_resistors_alone():
+    print("two resistors in parallel, which ngspice would not multiply")
+    text, _, _ = merge.merge(read("extracted.spice"))
+    assert sum(line.lower().startswith(("x6 ", "x7 ")) for line in text.splitlines()) == 2
+
+
+def test_merge_keeps_total_width():
+    print("the merged gate width of each model and gate net")
+    text, _, _ = merge.merge(read("extracted.spice"))
+    circuits, _ = netlist.parse(text)
+    widths = {}
+    for item in circuits["leaf"].instances:
+        if netlist.MOS_MODEL.match(item.model):
+            width, _, _, copies = netlist.sizes(item.text)
+            widths[item.model] = widths.get(item.model, 0) + width * copies
+    assert widths == {"sky130_fd_pr__nfet_01v8": pytest.approx(16), "sky130_fd_pr__nfet_01v8_lvt": pytest.approx(5)}
+
+
+def test_merge_missing_netlist_fails(tmp_path):
+    print("no extracted netlist")
+    with pytest.raises(Failure, match="no netlist"):
+        merge.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")])

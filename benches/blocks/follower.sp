@@ -1,29 +1,30 @@
 Follower testbench
 
-* Feed the supplies and the reference
+* Feed the supply
 Vdd vdd 0 {vdd}
 Vsense_follower vdd vdd_follower 0
-Vref ref_supply 0 {vdd}
-Iref ref_supply iref 20u
-Rref iref 0 10meg
 
 * Hold power-down high until 2 us
-* The dc value keeps it low at the operating point of the ac run.
+* The dc values set the enabled state at the operating point of the ac run.
 Vpd pd_drive 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
 Rpd pd_drive pd 1k
+
+* Bias VB_SF from a stand-in for MB over R_BDEG, fed 20 uA from the PMOS mirror while enabled
+Imirror vdd vb_sf dc 20u pwl(0 0 2u 0 2.002u 20u)
+XMB vb_sf vb_sf mb_source 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+XR_BDEG 0 mb_source 0 sky130_fd_pr__res_high_po W=0.69 L=31 mult=1
 
 * Hold the tank node at the supply
 Vdrain drain 0 dc {vdd} ac 1
 
-Xbias iref vbias vcas vb_sf pd vdd 0 bias_mirror
 Xdut drain out vb_sf pd vdd_follower 0 follower
 
 * Load OUT with the mixer gate
-XMIX 0 out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8
-+ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
-XCMIX out 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 mult=1
+XMIX 0 out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XCMIX out 0 sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8 mult=1
 
 .control
 save out drain vb_sf i(vdrain) i(vsense_follower)

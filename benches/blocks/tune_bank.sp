@@ -2,6 +2,9 @@
 
 .param code3=0 code2=0 code1=0 code0=0
 
+* off bias, an ideal stand-in for VCAS
+vvoff voff 0 1.2
+
 * code sources
 vcode3 code3_source 0 {code3*vdd}
 vcode2 code2_source 0 {code2*vdd}
@@ -18,7 +21,7 @@ rcode3_1 code3_source code3_1 1k
 rcode2_1 code2_source code2_1 1k
 rcode1_1 code1_source code1_1 1k
 rcode0_1 code0_source code0_1 1k
-x1 drain1 code3_1 code2_1 code1_1 code0_1 vdd1 vss1 tune_bank
+x1 drain1 code3_1 code2_1 code1_1 code0_1 voff vdd1 vss1 tune_bank
 
 * Each copy gets its own code resistors. Shared code nets couple the copies through the
 * switch gates and show a false negative conductance at DRAIN.
@@ -35,7 +38,7 @@ rcode3_2 code3_source code3_2 1k
 rcode2_2 code2_source code2_2 1k
 rcode1_2 code1_source code1_2 1k
 rcode0_2 code0_source code0_2 1k
-x2 drain2 code3_2 code2_2 code1_2 code0_2 vdd2 vss2 tune_bank
+x2 drain2 code3_2 code2_2 code1_2 code0_2 voff vdd2 vss2 tune_bank
 
 * return capacitor alone, fed through 1 Mohm
 rfeed_vdd3 supply2 vdd3 1meg
@@ -45,7 +48,7 @@ rcode3_3 code3_source code3_3 1k
 rcode2_3 code2_source code2_3 1k
 rcode1_3 code1_source code1_3 1k
 rcode0_3 code0_source code0_3 1k
-x3 drain3 code3_3 code2_3 code1_3 code0_3 vdd3 0 tune_bank
+x3 drain3 code3_3 code2_3 code1_3 code0_3 voff vdd3 0 tune_bank
 
 .control
 let omega = 2*pi*868.3e6
