@@ -8,7 +8,7 @@ vgen gen 0 dc 0
 vpd pd_drive 0 0
 
 .control
-save i(vsupply) l.xdut.xls.l1#branch v(xdut.xstage.mid) v(xdut.vbias) v(xdut.vcas) v(out)
+save i(vsupply) l.xdut.xls.l1#branch v(xdut.xstage.mid) v(xdut.vbias) v(xdut.vcas) v(out) v(iref)
 tran 1n 0.5u
 
 * Read the settled bias
@@ -18,6 +18,7 @@ meas tran m1_drain_v avg v(xdut.xstage.mid) from=0.4u to=0.5u
 meas tran vbias_v avg v(xdut.vbias) from=0.4u to=0.5u
 meas tran vcas_v avg v(xdut.vcas) from=0.4u to=0.5u
 meas tran out_v avg v(out) from=0.4u to=0.5u
+meas tran iref_pin_v avg v(iref) from=0.4u to=0.5u
 let m1_ma = m1 * 1e3
 let idd_bias_ma = -idd * 1e3
 print m1_ma idd_bias_ma

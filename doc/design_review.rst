@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who worked concrete failing
 cases through it by hand. The table below keeps each finding, the fix that the
 design carries, and the run that covers it with what the run showed. Unless a
-row says otherwise, the figures come from run S1 (``signoff run
-signoff/lna.toml`` on the schematic netlists, see the README).
+row says otherwise, the figures come from run S3 (``signoff run
+signoff/lna.toml`` with all four leaves drawn and extracted, see the README).
 
 .. list-table::
    :header-rows: 1
@@ -27,19 +27,20 @@ signoff/lna.toml`` on the schematic netlists, see the README).
      - tank bench, rows supply_isolation, single_peak and peak_centre. The
        gain on package supplies is within 0.57 dB of ideal supplies at every
        corner, and v(DRAIN) has one peak from 0.3 to 2.5 GHz at every corner.
-       The peak is 0.43 % from 868.3 MHz at tt, but 5.1 % at ss_cold and
-       6.6 % at ff_hot, because the MIM corner moves f0 with the code held
-       from tt. That row is open. The trim code is 7.
+       The peak is 0.08 % from 868.3 MHz at tt, but 4.99 % at ss_cold and
+       5.72 % at ff_hot, because the MIM corner moves f0 with the code held
+       from tt. That row is out of reach (case L7 below). The trim code is 5.
    * - 2
      - The replica did not track M1's drain voltage, so M1 ran at 1.4 to
        2.2 mA and S11 reached -9.5 dB at ff_hot and 1.98 V.
      - high
      - Cascode M1C biased from a replica cascode MRC, so M1's drain sits at
-       the replica's drain voltage. The replica is a low-voltage cascode (see
-       the design notes).
+       the replica's drain voltage. The replica is now MRC as a diode on MR,
+       with a follower onto VBIAS (see the power-down change).
      - bias bench, row m1_current, at every corner and at 1.6 and 1.98 V:
-       1.002 to 1.032 mA. The planted fault replica_ratio (MR drawn as a 1:25
-       copy) gives 0.52 mA and fails this row.
+       0.956 to 1.021 mA. The planted fault cascode_on_vbias (the stage's VCAS
+       port wired to VBIAS at the top level) gave 0.34 mA at tt in a bias run
+       and fails this row in the fault check.
    * - 3
      - Power-down left current flowing: an OUT pull-down opened a path through
        M_SF, and bank bleeds to VDD drew current whenever a bit was on.
@@ -47,24 +48,25 @@ signoff/lna.toml`` on the schematic netlists, see the README).
      - No pull-down on OUT; PD takes VB_SF low. Each bank middle node is
        biased from its bit's complement.
      - function and powerdown benches, rows power_down_current and
-       power_down_current_full_bank (code 1111) at every corner: at most
-       0.23 uA, at ff_hot. OUT sits at 1.25 V (ss_cold) to 1.75 V (ff_hot)
+       power_down_current_bank (codes 1111 and 0000) at every corner: at most
+       0.023 uA, at ff_hot. OUT sits at 1.29 V (ss_cold) to 1.94 V (ff_hot)
        in power-down.
    * - 4
      - Zin = 1/g_ms ignored the drain load through r_o: 83 to 90 ohm at
        ss_hot without a cascode.
      - medium
      - The cascode of finding 2.
-     - ac bench, s11 row: -23.8 dB at ss_hot and -19.8 dB at worst (ff_hot).
-       Yield at 1.6 V and 85 C: 200 of 200 samples pass, S11 from -23.9 to
-       -18.1 dB.
+     - ac bench, s11 row: -25.6 dB at ss_hot and -21.3 dB at worst (ff_hot).
+       Yield at 1.6 V and 85 C: 200 of 200 samples pass, S11 from -26.9 to
+       -16.1 dB.
    * - 5
      - The gain and noise budgets used the coil's 655 ohm alone, so NF at
        ss_hot came within 1 dB of the limit.
      - medium
      - R_P budgeted at 550 ohm loaded; the model is to take R_P as Re Z(DRAIN).
-     - noise bench, nf row: 5.70 dB at ss_hot against 6 dB. The model and
-       the model_agreement row are not written yet (open).
+     - noise bench, nf row: 5.81 dB at ss_hot against 6 dB, 5.88 dB with the
+       gate resistance (case L2). The model and the model_agreement row are
+       not written yet (open).
    * - 6
      - A 1 us IIP3 record with 1 MHz tone spacing put IM3 next to the tones;
        a Hann window would read about -32 dBm.
@@ -73,7 +75,7 @@ signoff/lna.toml`` on the schematic netlists, see the README).
        rectangular window, IM3 five bins from each tone.
      - tests/test_iip3.py (a known cubic, tones in both orders, unequal
        sidebands, missing, garbled and short records) passes. The iip3 row
-       reads -1.77 dBm at worst. At tt, in a run outside CI before the
+       reads -2.43 dBm at worst. At tt, in a run outside CI before the
        tolerance was tightened, tones of -30 dBm moved IM3 by 10.6 dB against
        5 dB of input and gave -0.35 dBm, against -0.08 dBm at -35 dBm.
    * - 7
@@ -85,34 +87,34 @@ signoff/lna.toml`` on the schematic netlists, see the README).
        it.
      - tests/test_process.py passes, including plus and minus 3 sigma
        against the kit's corner offsets. With mismatch off, five seeds gave
-       gains from 11.2 to 12.7 dB on a crude stand-in netlist. In run S1 the 200 samples spread the gain from 17.0 to
-       20.3 dB (sigma 0.61 dB).
+       gains from 11.2 to 12.7 dB on a crude stand-in netlist. The 200 samples
+       spread the gain from 16.7 to 20.3 dB (sigma 0.59 dB).
    * - 8
      - The gate bias network was sized at typical only: at ss_cold it settled
        in 2.1 us, past the 2 us budget.
      - low
      - C_G of 27.3 pF (24.3 pF at cap low), R_G of 3.5 kohm (4.0 kohm at res
-       high); the tone is read 3 us after PD falls. In power-down the replica
-       keeps VBIAS and C_G charged (row 11).
-     - function bench, rows wake_up and wake_up_gain: M1 settles in 1.72 us
-       at ss_cold, and the gain read at 2 us is within 0.05 dB of the gain at
-       3 us at every corner.
+       high); the tone is read 3 us after PD falls. On wake-up, the follower
+       MF charges C_G from VDD (the power-down change).
+     - function bench, rows wake_up and wake_up_gain: M1 settles in 1.37 us
+       at worst (ss_hot), and the gain read at 2 us is within 0.043 dB of the
+       gain at 3 us at every corner.
    * - 9
      - The tank split overstated device and wire capacitance, so the bank
        would have needed its top code.
      - low
      - Bank centred near mid code, 62 fF step.
-     - trim bench, rows trim_code and trim_loss: code 7 at tt, no loss at the
-       committed code.
+     - trim bench, rows trim_code and trim_loss: code 5 at tt on the
+       extracted leaves (7 on the schematic), no loss at the committed code.
    * - 10
      - No row judged power-down, so an LNA that ignored PD would pass with
        about 1.5 mA flowing.
      - high
      - Project rows on the VDD current with PD high, read after the currents
        settle with IREF applied, at every corner.
-     - function and powerdown benches: at most 0.23 uA, limit 1 uA. The
+     - function and powerdown benches: at most 0.023 uA, limit 1 uA. The
        planted fault pd_unconnected (PD of the three leaves tied to VSS at the
-       top level) draws 1557 uA at tt and fails the powerdown row.
+       top level) fails the powerdown row in the fault check.
    * - 11
      - Change after the review: power-down through the cascode, with the
        replica left running from IREF. It was replaced by the power-down
@@ -120,6 +122,102 @@ signoff/lna.toml`` on the schematic netlists, see the README).
      - low
      - See the power-down change.
      - See the power-down change.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed by reading its netlists and running short
+benches. Each case and its repair is below; the figures come from run S3 on the
+extracted leaves unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - L1
+     - Power-down left the replica running: the IREF pin took 19.9 uA with PD
+       high from a PMOS-mirror reference.
+     - high
+     - PD opens the IREF pin and pulls every bias node low; the replica
+       drives VBIAS through a follower from VDD, so the wake-up budget is met
+       without keeping it on (the power-down change below). The bench
+       reference is a PMOS mirror on its own supply.
+     - powerdown bench, row reference_power_down (PD at 1.8 V): at most
+       2.9 pA. function bench: wake-up 1.37 us at worst, gain step 0.043 dB.
+   * - L2
+     - The gate resistance was in no simulation (the kit's cards carry none,
+       the extraction is capacitance only); M1 as 50 fingers of 8 um contacted
+       at one end, about 17 ohm, put NF at 6.13 dB at ss_hot.
+     - high
+     - M1 redrawn as 100 fingers of 4 um, and every finger of M1, M1C and M_SF
+       strapped at both ends in the layout. A noise bench inserts each gate
+       resistance from the drawn fingers and the kit's poly sheet and contact
+       resistance.
+     - gate_noise bench, row nf_gate_resistance: 1.83, 8.40 and 17.5 ohm for
+       M1, M1C and M_SF; NF 5.88 dB at ss_hot against 6 dB.
+   * - L3
+     - With a -20 dBm tone at 1.98 V, an off bank switch's middle node, biased
+       at VDD, reached about 2.27 V, above the supply.
+     - medium
+     - The bank's inverters take their high level from VCAS through a new
+       port VOFF, so off middle nodes sit at 1.0 to 1.4 V; the code and PD
+       pins are driven at 1.8 V CMOS levels.
+     - strong bench, row device_voltage: the off switches peak at 1.20 V at
+       ff_hot; the row reads 1.983 V at ff_hot, the on-chip supply itself
+       across C_RET's MOS capacitors, and stays open as out of reach with
+       three records.
+   * - L4
+     - With a -20 dBm tone at ss_cold, M_SK's drain-source voltage fell to its
+       saturation voltage and the tone gain compressed.
+     - medium
+     - M_SF becomes low-VT, which lifts OUT by about 0.1 V.
+     - strong bench, row strong_compression: at most 0.06 dB at every
+       corner.
+   * - L5
+     - The stability row compared an early and a late swing only, so a mode
+       growing with a 200 ns time constant from 1e-4 of the first ring read
+       56.8 dB.
+     - medium
+     - The row reads two late windows after each kick and reports the growth
+       between them; it kicks the input, the supply, IREF by 1 % and PD, at
+       the committed code and at 0000 and 1111.
+     - stability bench: 54.3 dB at worst (ss_hot). tests/test_bench_measurements.py:
+       a stand-in with that growing mode reads -27.6 dB and fails, and four
+       decaying rings read their decay.
+   * - L6
+     - C_RET's 10 um-long MOS capacitors had a channel resistance equal to
+       their reactance at f0; the power-down rows did not run at code 0000;
+       tank.sp's ideal-supply copy shared the PD and code drivers; the function
+       bench read M1's final current 1 us after the wake-up limit; the replica
+       was not long-channel.
+     - low
+     - MOS capacitors at L = 2 um; power-down rows at codes 1111 and 0000; the
+       tank bench's copy has its own drivers; M1's final current is read 6 us
+       after PD falls. A replica at L = 1 um was run once and not adopted.
+     - tune_bank's own row: return impedance 0.75 ohm at worst on its
+       extracted netlist. The L = 1 um replica put M1 at 0.63 mA at ss_cold
+       and 1.335 mA at ff_hot (design notes).
+   * - L7
+     - The drain peak sits 5 to 6 % off 868.3 MHz at ss_cold and ff_hot with
+       the code held from tt.
+     - low
+     - None within the specification: about 90 % of the tank is MIM, whose
+       corners move its capacitance by about 11 %, and the code is chosen once
+       at tt. The row stands open as out of reach with three records.
+     - tank bench, row peak_centre: 0.08, 4.99 and 5.72 % at tt, ss_cold and
+       ff_hot.
+   * - L8
+     - No planted fault was drawn in a layout.
+     - low
+     - A slip in layout/cg_stage.tcl that places R_C's via stack at its VCAS
+       end, tying M1C's gate to VCAS.
+     - signoff/cg_stage.toml, fault cascode_gate_strap: LVS reports the
+       mismatch on VCAS and GATE2.
 
 Review of the power-down change
 -------------------------------

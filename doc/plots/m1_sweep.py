@@ -13,7 +13,7 @@ F0 = 868.3e6
 UT = 0.025852  # kT/q at 27 C
 WIDTHS = [100, 150, 200, 250, 300, 350, 400, 500, 600]
 CHOSEN = 400
-FINGERS = 50
+FINGERS = 100
 VELOCITY_TIME_OVER_LENGTH = 1e5 * 1e-12 / 0.15e-6
 
 DECK = """* M1 at 1 mA, drain at the replica's voltage

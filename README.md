@@ -2,8 +2,8 @@
 
 hoot-gate is a common-gate low-noise amplifier for the 868.3 MHz band of an IEEE 802.15.4
 receiver on SKY130. It is meant for a battery-powered sensor chip: the input stage runs at 1 mA in
-moderate inversion, the whole amplifier draws 1.6 mA from 1.6 to 1.98 V, and a power-down pin
-turns off every branch fed from VDD. The input transistor M1 is sized from the EKV figures G(if) and gamma(if)
+moderate inversion, the whole amplifier draws 1.5 mA from 1.6 to 1.98 V, and a power-down pin
+turns off every branch, the bias replica included, and wakes the stage again within 1.4 us. The input transistor M1 is sized from the EKV figures G(if) and gamma(if)
 so that g_ms = g_m + g_mb is about 20 mS, which matches the 50 ohm source without a matching
 network (Stücke et al., "LNA for Low-Power, Low Data Rate PAN Applications", Sect. 3 and 4.1).
 
@@ -21,42 +21,67 @@ network (Stücke et al., "LNA for Low-Power, Low Data Rate PAN Applications", Se
 
 ## Results
 
-Every figure below comes from run S1: `signoff run signoff/lna.toml` on the schematic netlists
-(no leaf is drawn yet), with the tables it leaves in build/signoff/lna/spec/. Corners are tt
-(1.8 V, 27 C), ss_cold (1.6 V, -20 C, res and cap high), ss_hot (1.6 V, 85 C, res and cap high)
-and ff_hot (1.98 V, 85 C, res and cap low). The bank code is 0111, chosen once at tt.
+Two runs give the figures below. Run S3 is `signoff run signoff/lna.toml` with all four leaves
+drawn, so that every bench simulates their extracted netlists (Magic, capacitance only, with the
+parallel fingers of each device merged by `make extract`). Run S2 is the same command on the
+schematic netlists, before the leaves were drawn. Both leave their tables in
+build/signoff/lna/spec/. Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, res and cap high),
+ss_hot (1.6 V, 85 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low). The bank code
+is chosen once at tt by the trim bench: 0111 on the schematic and 0101 on the extracted leaves.
 
-| Row | Limit | tt | Worst | Where | Netlist | Status |
+| Row | Limit | Extracted, tt | Extracted, worst | Where | Schematic, worst | Status |
 |---|---|---|---|---|---|---|
-| Gain, input pin to mixer gate | >= 10 dB | 19.88 dB | 16.54 dB | ff_hot | schematic | met |
-| S11, 863 to 870 MHz | <= -10 dB | -22.0 dB | -19.8 dB | ff_hot | schematic | met |
-| NF with pad, bondwire and coil losses | <= 6 dB | 4.43 dB | 5.70 dB | ss_hot | schematic | met |
-| IIP3, two-tone transient | >= -15 dBm | -0.07 dBm | -1.77 dBm | ss_hot | schematic | met |
-| Supply current | <= 3.2 mA | 1.557 mA | | tt only | schematic | met |
-| Yield of gain and S11, 1.6 V, 85 C | >= 0.95 | 1.00 (200 of 200) | | | schematic | met |
+| Gain, input pin to mixer gate | >= 10 dB | 20.42 dB | 17.15 dB | ss_hot | 16.62 dB | met |
+| S11, 863 to 870 MHz | <= -10 dB | -23.6 dB | -21.3 dB | ff_hot | -19.4 dB | met |
+| NF with pad, bondwire and coil losses | <= 6 dB | 4.38 dB | 5.81 dB | ss_hot | 5.77 dB | met |
+| IIP3, two-tone transient | >= -15 dBm | -2.43 dBm | -2.43 dBm | tt | -0.48 dBm | met |
+| Supply current | <= 3.2 mA | 1.524 mA | | tt only | 1.522 mA | met |
+| Yield of gain and S11, 1.6 V, 85 C | >= 0.95 | 1.00 (200 of 200) | | | 1.00 (200 of 200) | met |
 | Noise model against transistors | <= 0.5 dB | | | | | open, model not written |
-| Tone gain after PD release, tt | >= 10 dB | 19.91 dB | | tt only | schematic | met |
-| Tone gain after PD release | >= 10 dB | 19.91 dB | 16.62 dB | ff_hot | schematic | met |
-| Ringing decay after a kick and a supply step | >= 40 dB | 100.1 dB | 97.6 dB | ff_hot | schematic | met |
-| NF, stretch | <= 4.5 dB | 4.43 dB | | tt only | schematic | met |
-| Gain, stretch | >= 16 dB | 19.88 dB | | tt only | schematic | met |
+| Tone gain after PD release, tt | >= 10 dB | 20.44 dB | | tt only | 20.35 dB | met |
+| Tone gain after PD release | >= 10 dB | 20.44 dB | 17.10 dB | ss_hot | 16.70 dB | met |
+| Ringing decay after four kicks, three codes | >= 40 dB | 70.3 dB | 54.3 dB | ss_hot | 57.6 dB | met |
+| NF, stretch | <= 4.5 dB | 4.38 dB | | tt only | 4.40 dB | met |
+| Gain, stretch | >= 16 dB | 20.42 dB | | tt only | 20.32 dB | met |
 
 The project adds its own rows. Their limits are explained in doc/datasheet.rst.
 
-| Project row | Limit | tt | Worst | Where | Netlist | Status |
+| Project row | Limit | Extracted, tt | Extracted, worst | Where | Schematic, worst | Status |
 |---|---|---|---|---|---|---|
-| VDD current in power-down, committed code | <= 1 uA | 0.004 uA | 0.20 uA | ff_hot | schematic | met |
-| VDD current in power-down, code 1111 | <= 1 uA | 0.001 uA | 0.23 uA | ff_hot | schematic | met |
-| Wake-up of M1's current to 1 % | <= 2 us | 1.38 us | 1.72 us | ss_cold | schematic | met |
-| Gain at 2 us against 3 us after PD | <= 0.1 dB | 0.03 dB | 0.05 dB | ss_hot | schematic | met |
-| M1 current at 1.6 and 1.98 V | 0.9 to 1.1 mA | 1.002 mA | 1.032 mA | ss_cold, 1.98 V | schematic | met |
-| Gain lost to the package supplies | <= 1 dB | 0.51 dB | 0.57 dB | ff_hot | schematic | met |
-| Peaks of v(DRAIN), 0.3 to 2.5 GHz | exactly 1 | 1 | 1 | every corner | schematic | met |
-| Drain peak offset from 868.3 MHz | <= 2 % | 0.43 % | 6.6 % | ff_hot | schematic | open |
-| Best bank code at tt | 3 to 12 | 7 | | tt only | schematic | met |
-| Gain lost at the committed code | <= 0.5 dB | 0 dB | | tt only | schematic | met |
+| VDD current in power-down, committed code | <= 1 uA | 0.001 uA | 0.023 uA | ff_hot | 0.021 uA | met |
+| VDD current in power-down, codes 1111 and 0000 | <= 1 uA | 0.0004 uA | 0.022 uA | ff_hot | 0.021 uA | met |
+| IREF pin current in power-down, PD at 1.8 V | <= 1 uA | under 0.001 pA | 2.9 pA | ff_hot | 2.8 pA | met |
+| Wake-up of M1's current to 1 % | <= 2 us | 0.93 us | 1.37 us | ss_hot | 1.15 us | met |
+| Gain at 2 us against 3 us after PD | <= 0.1 dB | 0.027 dB | 0.043 dB | ss_hot | 0.043 dB | met |
+| M1 current at 1.6 and 1.98 V | 0.9 to 1.1 mA | 0.974 mA | 0.956 mA | ss_cold, 1.6 V | 0.965 mA | met |
+| Gain lost to the package supplies | <= 1 dB | 0.47 dB | 0.57 dB | ff_hot | 0.56 dB | met |
+| Peaks of v(DRAIN), 0.3 to 2.5 GHz | exactly 1 | 1 | 1 | every corner | 1 | met |
+| Drain peak offset from 868.3 MHz | <= 2 % | 0.08 % | 5.72 % | ff_hot | 6.53 % | out of reach |
+| Gain at -40 dBm less gain at -20 dBm | <= 1 dB | 0.05 dB | 0.06 dB | ss_cold | 0.02 dB | met |
+| Largest thin-oxide device voltage, -20 dBm | <= 1.98 V | 1.804 V | 1.983 V | ff_hot | 1.983 V | out of reach |
+| NF with the gate resistance of M1, M1C, M_SF | <= 6 dB | 4.45 dB | 5.88 dB | ss_hot | 5.84 dB | met |
+| Best bank code at tt | 3 to 12 | 5 | | tt only | 7 | met |
+| Gain lost at the committed code | <= 0.5 dB | 0 dB | | tt only | 0 dB | met |
 
-Open rows and parts not built yet are listed with their reasons in signoff/pending, which CI prints.
+Two rows stay open as out of reach, each with three records in signoff/lna.toml. The kit's MIM
+corners of about 11 % move the tank's centre by 5 to 6 % at ss_cold and ff_hot with the code held
+from tt. With a -20 dBm tone at ff_hot, the largest device voltage is that across the MOS
+capacitors of C_RET, which is the on-chip supply itself, rippling about 3 mV above its 1.98 V
+setting. Open rows and parts not built yet are listed with their reasons in signoff/pending,
+which CI prints.
+
+Each leaf is drawn by one Magic script in layout/ and signed off on its own (`signoff run
+signoff/LEAF.toml`): zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS
+match, and one row on the leaf alone at the four corners on its extracted netlist.
+
+| Leaf | Size | Area | Row on the leaf, extracted | Worst |
+|---|---|---|---|---|
+| cg_stage | 131.0 x 169.7 um | 22,237 um2 | Re(Zin) at 868.3 MHz, 26 to 96 ohm | 43.2 ohm, ss_cold |
+| bias_mirror | 40.5 x 37.1 um | 1,502 um2 | Stand-in M1 current, 0.9 to 1.1 mA | 0.969 mA, ff_hot |
+| follower | 37.2 x 52.4 um | 1,947 um2 | Gain DRAIN to OUT, at least 0.7 | 0.857, ss_hot |
+| tune_bank | 434.1 x 151.4 um | 65,732 um2 | Return capacitor impedance, at most 2 ohm | 0.746 ohm, ff_hot |
+
+![The four leaves, from left: cg_stage, bias_mirror, follower and tune_bank](doc/plots/layout.png)
 
 ## Ports
 
@@ -64,7 +89,7 @@ Open rows and parts not built yet are listed with their reasons in signoff/pendi
 |---|---|---|
 | RFIN | in | RF input pad, DC at VSS through L_S |
 | OUT | out | Buffered output onto the mixer's gate |
-| IREF | in | 20 uA reference current into the pin |
+| IREF | in | 20 uA reference current into the pin, which sits at up to 1.43 V |
 | PD | in | Power-down, active high, 1.8 V CMOS |
 | CODE3..CODE0 | in | Tuning bank code, binary, CODE3 is the MSB |
 | VDD | supply | 1.6 to 1.98 V |
@@ -72,28 +97,35 @@ Open rows and parts not built yet are listed with their reasons in signoff/pendi
 
 ## Using the project
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Python 3 with numpy, scipy, scikit-rf
-and pytest, and `signoff`, the project's sign-off tool, on your PATH. The plots in doc/plots also
-need matplotlib.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, Python 3 with numpy, scipy,
+scikit-rf and pytest, and `signoff`, the project's sign-off tool, on your PATH. The plots in
+doc/plots also need matplotlib, and the layout picture needs the klayout module of the Python in
+`$PYTHON_EXE`.
 
 ```
 make sim      # the LNA at tt: gain, S11, NF and supply current
 make check    # everything CI runs
 ```
 
-`make check` netlists the four leaves with xschem into build/netlists, runs the Python tests, and
-runs `signoff run` on each configuration in signoff/. The last line of a sign-off run is its
+`make check` netlists the four leaves with xschem into build/netlists, draws them with their
+Magic scripts into build/layout, extracts them into build/extracted and build/merged, runs the
+Python tests, and runs `signoff run` on each configuration in signoff/: the LNA (signoff/lna.toml)
+and each drawn leaf. The last line of a sign-off run is its
 verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list, and CI passes with it. SIGNOFF FAIL fails CI.
 
 | Path | Contents |
 |---|---|
 | cells/ | the leaves as xschem schematics, the SPICE top level lna.spice and the coil model |
+| layout/ | one Magic script per leaf, which places the kit's device generators and wires them |
 | benches/ | ngspice testbenches, the shared package include and the bank code |
-| hootgate/ | measurement code: IIP3 post-processing, process draw, yield and trim commands |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| hootgate/ | measurement code: IIP3 post-processing, process draw, yield, trim, strong-signal and gate-resistance commands, and the merge of parallel fingers |
+| signoff/ | the LNA's and each leaf's sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | datasheet, design review table, design notes and plots with their generators |
 
 To change the bank code, run the trim bench (`signoff sim signoff/lna.toml trim --corner tt`)
 and commit the code that it prints in benches/bank_code.inc.
+
+The IP holds no synthesised logic: its only logic is the PD switches and the bank's code
+inverters, at transistor level, so no logic bench, reset test or digital flow applies.
