@@ -187,7 +187,7 @@ extracted leaves unless a row names another run.
        between them; it kicks the input, the supply, IREF by 1 % and PD, at
        the committed code and at 0000 and 1111.
      - stability bench: 54.3 dB at worst (ss_hot). tests/test_bench_measurements.py:
-       a stand-in with that growing mode reads -27.6 dB and fails, and four
+       a stand-in with that growing mode reads -28.5 dB and fails, and four
        decaying rings read their decay.
    * - L6
      - C_RET's 10 um-long MOS capacitors had a channel resistance equal to

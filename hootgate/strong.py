@@ -97,15 +97,14 @@ def main(argv=None):
 
     # Run the tone at both levels and the bank at both ends
     folder = Path(options.dir)
-    runs = RUNS
     path = deck.write_deck(folder / "strong.sp", "strong-signal tone", Path(options.header).resolve(), [],
-                           netlist_path.resolve(), circuit, control_lines(nodes, runs))
-    progress(COMMAND, f"running ngspice on {path} for {len(runs)} runs")
+                           netlist_path.resolve(), circuit, control_lines(nodes, RUNS))
+    progress(COMMAND, f"running ngspice on {path} for {len(RUNS)} runs")
     deck.run(path, folder, [])
 
     # Gain at both levels, device voltages at -20 dBm
     gains, stresses, supplies = [], [], []
-    for index, (label, emf, _) in enumerate(runs):
+    for index, (label, emf, _) in enumerate(RUNS):
         data = raw.read(folder / f"strong_{index}.raw")
         gain = tone_gain_db(data["time"], node(data, "out"), node(data, "rfin"))
         gains.append(gain)
