@@ -220,7 +220,7 @@ its own.
    * - peak_centre
      - 2 % at tt, ss_cold and ff_hot
      - The tank must stay centred with the code held from tt. Out of reach
-       with the kit's MIM corners (three records in signoff/lna.toml).
+       with the kit's MIM corners (three records in signoff/attempts).
    * - strong_compression
      - 1 dB at every corner
      - A -20 dBm tone must not compress the gain.

@@ -63,7 +63,7 @@ The project adds its own rows. Their limits are explained in doc/datasheet.rst.
 | Best bank code at tt | 3 to 12 | 5 | | tt only | 7 | met |
 | Gain lost at the committed code | <= 0.5 dB | 0 dB | | tt only | 0 dB | met |
 
-Two rows stay open as out of reach, each with three records in signoff/lna.toml. The kit's MIM
+Two rows stay open as out of reach, each with three records in signoff/attempts. The kit's MIM
 corners of about 11 % move the tank's centre by 5 to 6 % at ss_cold and ff_hot with the code held
 from tt. With a -20 dBm tone at ff_hot, the largest device voltage is that across the MOS
 capacitors of C_RET, which is the on-chip supply itself, rippling about 3 mV above its 1.98 V
