@@ -44,23 +44,20 @@ def merge(text):
 
     Returns the new text and the number of merged device lines before and after.
     """
-    lines = netlist.logical_lines(text)
-    result, groups, order = [], {}, []
+    result, groups = [], {}
     before = 0
-    for line in lines:
-        keyword = line.split()[0].lower()
-        if keyword.startswith("x") and re.match(MERGED, netlist.instance(line).model, re.I):
+    for line in netlist.logical_lines(text):
+        if line.split()[0].lower().startswith("x") and re.match(MERGED, netlist.instance(line).model, re.I):
             before += 1
             name, nodes, model, parameters = split(line)
-            count = netlist.number(parameters.get("m", "1")) * netlist.number(parameters.get("mult", "1"))
+
+            # m multiplies the device in ngspice; the kit's mult only scales its mismatch
+            count = netlist.number(parameters.get("m", "1"))
             group = key(nodes, model, parameters)
             if group not in groups:
                 groups[group] = [name, nodes, model, parameters, 0.0]
-                order.append(group)
                 result.append(group)
             groups[group][4] += count
-        elif keyword == ".ends":
-            result.append(line)
         else:
             result.append(line)
 
@@ -76,7 +73,7 @@ def merge(text):
             written.append(" ".join(words))
         else:
             written.append(entry)
-    return "\n".join(written) + "\n", before, len(order)
+    return "\n".join(written) + "\n", before, len(groups)
 
 
 def main(argv=None):
