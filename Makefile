@@ -51,11 +51,16 @@ CROSSINGS := ff_hot_low,ff_cold_high,tt_passives_high,tt_passives_low,ss_hot_hig
 crossings: netlists layout extract
 	signoff sim benches/crossings.toml ac noise bias powerdown function stability --corner $(CROSSINGS)
 
-# Datasheet plots, which need matplotlib, and the layout picture, which needs klayout
+# Datasheet plots, which need matplotlib and run the extracted LNA through benches/plots/plots.toml,
+# and the layout picture, which needs klayout
 PYTHON_EXE ?= python3
 plots: netlists layout extract
 	$(PYTHON) doc/plots/m1_sweep.py
 	$(PYTHON) doc/plots/response.py
+	$(PYTHON) doc/plots/noise_figure.py
+	$(PYTHON) doc/plots/two_tone.py
+	$(PYTHON) doc/plots/wake_up.py
+	$(PYTHON) doc/plots/noise_budget.py
 	$(PYTHON_EXE) doc/plots/layout.py
 
 test:

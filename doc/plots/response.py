@@ -1,67 +1,51 @@
 #!/usr/bin/env python3
-"""LNA gain and match at tt"""
+"""LNA gain and S11 at the four corners"""
 
-import os
-import subprocess
-import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
-from hootgate import deck  # noqa: E402
+import runs
 
-CONTROL = """ac lin 351 0.7g 1.05g
-let gain = db(v(out) / v(rfin))
-let s11 = db(2 * v(src) - 1)
-set wr_singlescale
-wrdata response.txt gain s11
-"""
+SCRIPT = Path(__file__).resolve()
+CARRIER = 868.3
+BAND = (863, 870)
 
 
 def main():
-    print("drawing and extracting the leaves")
-    subprocess.run(["make", "-s", "extract"], cwd=ROOT, check=True)
-    with tempfile.TemporaryDirectory() as name:
-        folder = Path(name)
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-        (folder / "header.spice").write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n")
-        cells = "\n".join(path.read_text() for path in sorted((ROOT / "build/merged").glob("*.spice")))
-        (folder / "cells.spice").write_text(cells)
-        circuit = deck.circuit_lines(ROOT / "benches/ac.sp", ROOT)
-        deck.write_deck(folder / "response.sp", "LNA response at tt", folder / "header.spice", [], folder / "cells.spice",
-                        circuit, CONTROL.splitlines())
-        print("running the ac sweep at tt")
-        done = subprocess.run(["ngspice", "-b", "response.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
-                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-        table = folder / "response.txt"
-        if done.returncode or not table.exists():
-            sys.exit(f"ngspice failed:\n{done.stdout[-2000:]}")
-        frequency, gain, s11 = np.loadtxt(table).T
+    folder = runs.simulate(SCRIPT, "response", runs.CORNERS)
+    curves = {corner: runs.table(SCRIPT, folder, corner, "response.txt") for corner in runs.CORNERS}
 
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    # Report the specification's figures
+    for corner, (frequency, gain, s11) in curves.items():
+        inside = (frequency >= BAND[0] * 1e6) & (frequency <= BAND[1] * 1e6)
+        at_carrier = np.interp(CARRIER * 1e6, frequency, gain)
+        runs.report(SCRIPT, f"{corner}: gain {at_carrier:.2f} dB at {CARRIER} MHz, "
+                            f"S11 {s11[inside].max():.2f} dB at worst in band")
 
-    figure, axes = plt.subplots(2, 1, figsize=(5, 4.5), sharex=True)
-    axes[0].plot(frequency / 1e6, gain)
-    axes[0].axhline(10, color="red", linewidth=0.8)
-    axes[0].set_ylabel("gain, pin to mixer gate (dB)")
-    axes[1].plot(frequency / 1e6, s11)
-    axes[1].axhline(-10, color="red", linewidth=0.8)
-    axes[1].set_ylabel("S11 (dB)")
-    axes[1].set_xlabel("frequency (MHz)")
-    for axis in axes:
-        axis.axvspan(863, 870, color="grey", alpha=0.2)
+    # Draw one curve per corner
+    figure, (gain_axis, s11_axis) = runs.figure(5, 4, rows=2)
+    for corner, (frequency, gain, s11) in curves.items():
+        gain_axis.plot(frequency / 1e6, gain, color=runs.COLOURS[corner], linewidth=1, label=corner)
+        s11_axis.plot(frequency / 1e6, s11, color=runs.COLOURS[corner], linewidth=1)
+
+    # Mark the limits
+    gain_axis.plot(CARRIER, 10, "v", color="red", markersize=6, label="limit")
+    gain_axis.axhline(10, color="red", linewidth=0.6, linestyle=":")
+    s11_axis.hlines(-10, *BAND, color="red", linewidth=2.5)
+    s11_axis.axhline(-10, color="red", linewidth=0.6, linestyle=":")
+    for axis in (gain_axis, s11_axis):
+        axis.axvspan(*BAND, color="grey", alpha=0.25, linewidth=0)
         axis.grid(True, alpha=0.3)
-    axes[0].set_title("Extracted leaves, tt, 1.8 V, 27 C, committed code (response.py)", fontsize=8)
-    figure.tight_layout()
-    out = Path(__file__).with_name("response.png")
-    figure.savefig(out, dpi=80)
-    print(f"wrote {out}")
+    gain_axis.set_ylim(0, 24)
+    gain_axis.set_ylabel("gain, pin to mixer gate (dB)")
+    s11_axis.set_ylabel("S11 (dB)")
+    s11_axis.set_xlabel("frequency (MHz)")
+    s11_axis.set_xlim(700, 1050)
+    gain_axis.legend(ncol=5, loc="lower center")
+
+    runs.save(SCRIPT, figure, "Extracted leaves, signoff sim at tt, ss_cold, ss_hot and ff_hot, "
+                              "made by doc/plots/response.py")
 
 
 if __name__ == "__main__":
