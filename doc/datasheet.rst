@@ -3,19 +3,70 @@ hoot-gate datasheet
 
 hoot-gate amplifies the 868.3 MHz band from the receiver's input pad onto the
 gate of a mixer. The signal enters the source of a common-gate nfet_01v8 (M1)
-at 1 mA, whose g_ms of about 21 mS sets an input resistance near 50 ohm. The
+at 1 mA, whose g_ms of about 22 mS sets an input resistance near 50 ohm. The
 source returns to ground through a 40 nH choke that resonates the pad and the
 gate-source capacitance. A cascode (M1C) holds M1's drain at the replica's
 drain voltage and isolates the tank. The tank is a 15 nH coil of Q 8 with a
 4-bit MIM bank, and it closes locally through a return capacitor of about
-220 pF. A source follower buffers the tank onto the mixer's gate.
+220 pF. A source follower buffers the tank onto the mixer's gate. A bias
+replica fed from the IREF pin sets M1's current, and the PD pin turns every
+branch off.
 
-Every figure on this page comes from run S3 unless it names another run. Run S3
-is ``signoff run signoff/lna.toml`` with all four leaves drawn: each bench
-simulates their netlists as Magic extracts them (capacitance only), with the
-parallel fingers of each device merged. Run S2 is the same command on the
-schematic netlists, before the leaves were drawn. No figure yet comes from the
-noise model, which is not written.
+Each figure on this page names its source and the run that made it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Netlists
+   * - S4
+     - ``signoff run signoff/lna.toml`` and ``signoff run signoff/LEAF.toml``
+       for each leaf
+     - extracted: all four leaves drawn, extracted by Magic (capacitance
+       only), with the parallel fingers of each device merged
+   * - S2
+     - ``signoff run signoff/lna.toml``, before the leaves were drawn
+     - schematic
+   * - model
+     - the model bench of run S4 (``python3 -m hootgate.model``)
+     - block simulations of the extracted leaves, evaluated by the Python
+       noise model
+   * - plots
+     - ``make plots``, which runs each generator in doc/plots through
+       ``signoff sim`` on the extracted leaves
+     - extracted
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - RFIN
+     - in
+     - RF input pad, DC at VSS through the choke L_S
+   * - OUT
+     - out
+     - buffered output onto the mixer's gate
+   * - IREF
+     - in
+     - 20 uA reference current into the pin
+   * - PD
+     - in
+     - power-down, active high, 1.8 V CMOS
+   * - CODE3..CODE0
+     - in
+     - tuning bank code, binary, CODE3 is the MSB
+   * - VDD
+     - supply
+     - 1.6 to 1.98 V
+   * - VSS
+     - supply
+     - ground, one substrate net
 
 Operating conditions
 --------------------
@@ -30,8 +81,8 @@ Operating conditions
    * - Temperature
      - -20 to 85 C
    * - Reference current into IREF
-     - 20 uA; the pin sits at 1.13 to 1.43 V (bias bench on the run S3
-       netlists), so the reference needs 0.17 V of compliance at 1.6 V
+     - 20 uA. The pin sits at 1.13 to 1.43 V (bias bench, extracted, run S4),
+       so the reference needs 0.17 V of compliance at 1.6 V.
    * - PD and CODE3..CODE0
      - 1.8 V CMOS levels, whatever the supply
    * - Source and package
@@ -40,114 +91,535 @@ Operating conditions
      - VDD 1 nH and 0.2 ohm, VSS 0.2 nH
    * - Load on OUT
      - nfet_01v8 gate, W = 40 um, L = 0.15 um, and 50 fF of MIM
+   * - Drain and source coils
+     - 15 nH and 40 nH, Q 8 at 868.3 MHz, off chip
    * - Bank code
-     - 0101, chosen once at tt on the extracted leaves by the trim bench
+     - 0101, chosen once at tt (see below)
 
 Every bench feeds IREF from a PMOS mirror (pfet_01v8, 160 um by 2 um) on a
 supply of its own at the corner's voltage, so the pin sees a real source's
-compliance and the LNA's supply current is measured alone.
+compliance and the LNA's supply current is measured alone. The corners are tt
+(1.8 V, 27 C), ss_cold (1.6 V, -20 C), ss_hot (1.6 V, 85 C), both with the
+kit's high resistor and capacitor corners, and ff_hot (1.98 V, 85 C, low
+resistor and capacitor corners).
 
-Performance over corners
-------------------------
+Results
+-------
+
+The table holds every row of the specification and every row that the project
+adds, with the figure at tt and the worst figure over the corners that the row
+names. A worst figure without a corner comes from a row stated at tt alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 13 11 11 10 15 10
+
+   * - Row
+     - Limit
+     - tt
+     - Worst
+     - Corner
+     - Source
+     - Run
+   * - Gain, input pin to mixer gate (gain)
+     - at least 10 dB
+     - 20.42 dB
+     - 17.15 dB
+     - ss_hot
+     - extracted
+     - S4
+   * - S11, 863 to 870 MHz (s11)
+     - at most -10 dB
+     - -23.6 dB
+     - -21.3 dB
+     - ff_hot
+     - extracted
+     - S4
+   * - NF with pad, bondwire and coil losses (nf)
+     - at most 6 dB
+     - 4.38 dB
+     - 5.81 dB
+     - ss_hot
+     - extracted
+     - S4
+   * - IIP3, two-tone transient (iip3)
+     - at least -15 dBm
+     - -2.43 dBm
+     - -2.43 dBm
+     - tt
+     - extracted
+     - S4
+   * - Supply current (supply_current)
+     - at most 3.2 mA
+     - 1.524 mA
+     -
+     -
+     - extracted
+     - S4
+   * - Yield of gain and S11 at 1.6 V and 85 C (yield)
+     - at least 0.95
+     - 1.00 (200 of 200)
+     -
+     -
+     - extracted
+     - S4
+   * - Noise model against the transistors (model_agreement)
+     - at most 0.5 dB
+     - 0.12 dB
+     - 0.20 dB
+     - ss_hot
+     - model and extracted
+     - S4
+   * - Tone gain after PD falls (function_typical)
+     - at least 10 dB
+     - 20.44 dB
+     -
+     -
+     - extracted
+     - S4
+   * - Tone gain after PD falls (function)
+     - at least 10 dB
+     - 20.44 dB
+     - 17.10 dB
+     - ss_hot
+     - extracted
+     - S4
+   * - Ringing decay after four kicks, three codes (stability)
+     - at least 40 dB
+     - 70.3 dB
+     - 54.3 dB
+     - ss_hot
+     - extracted
+     - S4
+   * - NF, stretch (nf_stretch)
+     - at most 4.5 dB
+     - 4.38 dB
+     -
+     -
+     - extracted
+     - S4
+   * - Gain, stretch (gain_stretch)
+     - at least 16 dB
+     - 20.42 dB
+     -
+     -
+     - extracted
+     - S4
+   * - VDD current in power-down, committed code (power_down_current)
+     - at most 1 uA
+     - 0.001 uA
+     - 0.023 uA
+     - ff_hot
+     - extracted
+     - S4
+   * - VDD current in power-down, codes 1111 and 0000
+       (power_down_current_bank)
+     - at most 1 uA
+     - 0.0004 uA
+     - 0.022 uA
+     - ff_hot
+     - extracted
+     - S4
+   * - IREF pin current in power-down (reference_power_down)
+     - at most 1 uA
+     - under 0.001 pA
+     - 2.9 pA
+     - ff_hot
+     - extracted
+     - S4
+   * - Wake-up of M1's current to 1 % (wake_up)
+     - at most 2 us
+     - 0.93 us
+     - 1.37 us
+     - ss_hot
+     - extracted
+     - S4
+   * - Gain at 2 us against 3 us after PD falls (wake_up_gain)
+     - at most 0.1 dB
+     - 0.027 dB
+     - 0.043 dB
+     - ss_hot
+     - extracted
+     - S4
+   * - M1 current at 1.6 and 1.98 V (m1_current)
+     - 0.9 to 1.1 mA
+     - 0.974 mA
+     - 0.956 mA
+     - ss_cold, 1.6 V
+     - extracted
+     - S4
+   * - Gain lost to the package supplies (supply_isolation)
+     - at most 1 dB
+     - 0.47 dB
+     - 0.57 dB
+     - ff_hot
+     - extracted
+     - S4
+   * - Peaks of v(DRAIN), 0.3 to 2.5 GHz (single_peak)
+     - exactly 1
+     - 1
+     - 1
+     - every corner
+     - extracted
+     - S4
+   * - Drain peak offset from 868.3 MHz (peak_centre)
+     - at most 2 %
+     - 0.08 %
+     - 5.72 % (unmet)
+     - ff_hot
+     - extracted
+     - S4
+   * - Gain at -40 dBm less gain at -20 dBm (strong_compression)
+     - at most 1 dB
+     - 0.05 dB
+     - 0.06 dB
+     - ss_cold
+     - extracted
+     - S4
+   * - Largest thin-oxide device voltage, -20 dBm tone (device_voltage)
+     - at most 1.98 V
+     - 1.804 V
+     - 1.983 V (unmet)
+     - ff_hot
+     - extracted
+     - S4
+   * - NF with the gate resistance of M1, M1C, M_SF (nf_gate_resistance)
+     - at most 6 dB
+     - 4.45 dB
+     - 5.88 dB
+     - ss_hot
+     - extracted
+     - S4
+   * - Load term F_load - 1 of the noise model (load_noise)
+     - at most 0.6
+     - 0.351
+     - 0.484
+     - ff_hot
+     - model
+     - S4
+   * - Best bank code at tt (trim_code)
+     - 3 to 12
+     - 5
+     -
+     -
+     - extracted
+     - S4
+   * - Gain lost at the committed code (trim_loss)
+     - at most 0.5 dB
+     - 0 dB
+     -
+     -
+     - extracted
+     - S4
+   * - Middle nodes of the bank off their level, 16 codes (bank_logic)
+     - 0
+     - 0
+     - 0
+     - every corner
+     - extracted tune_bank
+     - S4
+
+Two rows are unmet and stand in signoff/pending as out of reach, each with
+three recorded attempts in signoff/attempts. The kit's MIM corners of about
+11 % move the tank's centre by 5.0 % at ss_cold and 5.7 % at ff_hot with the
+code held from tt, while the peak stays single and the gain stays above
+17 dB. With a -20 dBm tone at ff_hot, the largest device voltage is that across
+the MOS capacitors of C_RET, which is the on-chip supply itself, rippling about
+3 mV above its 1.98 V setting.
+
+The specification states IIP3 and the yield on the schematic. Run S4 takes both
+from the extracted leaves. The schematic figures of run S2 were -0.48 dBm worst
+for IIP3 and 200 of 200 samples for the yield. At 1.6 V and 85 C, the 200
+process-and-mismatch samples of run S4 give gain from 16.7 to 20.3 dB (sigma
+0.59 dB) and S11 from -26.9 to -16.1 dB. The threshold mismatch of the replica
+MR (sigma about 4.5 mV from the kit's mismatch coefficient) moves M1's current
+by about 8 % per sigma. The corner figures leave that out, and the yield samples
+hold it.
+
+Each leaf is also signed off on its own in run S4 (``signoff run
+signoff/LEAF.toml``): zero DRC errors, an LVS match and its own rows at the
+four corners, on its extracted netlist.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - Gain, pin to mixer gate (dB)
-     - 20.42
-     - 19.15
-     - 17.15
-     - 17.22
-   * - Worst S11, 863 to 870 MHz (dB)
-     - -23.6
-     - -21.4
-     - -25.6
-     - -21.3
-   * - NF (dB)
-     - 4.38
-     - 3.86
-     - 5.81
-     - 5.34
-   * - NF with gate resistance (dB)
-     - 4.45
-     - 3.93
-     - 5.88
-     - 5.42
-   * - IIP3 (dBm)
-     - -2.43
-     - -2.11
-     - -1.30
-     - not run
-   * - Tone gain after PD release (dB)
-     - 20.44
-     - 19.11
-     - 17.10
-     - 17.30
-   * - Supply current, all branches on (mA)
-     - 1.52
-     - not run
-     - not run
-     - not run
-   * - VDD current in power-down (uA)
-     - 0.001
-     - 0.001
-     - 0.002
-     - 0.023
-   * - M1 current at 1.6 / 1.98 V (mA)
-     - 0.974 / 0.998
-     - 0.956 / 0.986
-     - 0.970 / 0.988
-     - 0.990 / 1.021
-   * - Wake-up to 1 % of M1's current (us)
-     - 0.93
-     - 1.23
-     - 1.37
-     - 0.97
-   * - Least ringing decay (dB)
-     - 70.3
-     - 67.6
-     - 54.3
-     - 70.0
-   * - Drain peak offset from 868.3 MHz (%)
-     - 0.08
-     - 4.99
-     - not run
-     - 5.72
+   * - Leaf
+     - Row
+     - Limit
+     - Worst
+   * - cg_stage
+     - Re(Zin) at 868.3 MHz
+     - 26 to 96 ohm
+     - 43.2 ohm, ss_cold
+   * - bias_mirror
+     - M1 current from a stand-in stage
+     - 0.9 to 1.1 mA
+     - 0.969 mA, ff_hot
+   * - follower
+     - Gain from DRAIN to OUT
+     - at least 0.7
+     - 0.857, ss_hot
+   * - tune_bank
+     - Return capacitor impedance at 868.3 MHz
+     - at most 2 ohm
+     - 0.746 ohm, ff_hot
+   * - tune_bank
+     - Middle nodes off their level over the 16 codes
+     - 0
+     - 0, every corner
 
-The IIP3 row is stated at the typical and slow corners only, and the supply
-current at the typical corner only. At 1.6 V and 85 C, 200 process-and-mismatch
-samples all meet the gain and S11 rows, with the gain from 16.7 to 20.3 dB
-(sigma 0.59 dB) and S11 from -26.9 to -16.1 dB. The threshold mismatch of the
-replica MR (sigma about 4.5 mV from the kit's mismatch coefficient) moves M1's
-current by about 8 % per sigma. The corner figures above leave that out; the
-yield samples hold it.
+Gain and match
+--------------
 
 .. image:: plots/response.png
 
-The gain and S11 at tt above come from ``doc/plots/response.py``, which runs
-benches/ac.sp over 0.7 to 1.05 GHz on the extracted leaves. The grey band is
-863 to 870 MHz.
+The gain falls to 17.1 dB at the slow and fast corners because the kit's MIM
+corners detune the tank: the peak moves to about 825 MHz at ss_cold and ss_hot
+and to about 915 MHz at ff_hot. The input match does not depend on the tank and
+stays under -21 dB across the band (``doc/plots/response.py``, plots run).
+
+Choosing the bank code
+----------------------
+
+The bank code is chosen once, at tt, and held at every corner. The trim bench
+(``signoff sim signoff/lna.toml trim --corner tt``) sweeps the 16 codes on the
+extracted leaves and prints the code of highest gain at 868.3 MHz. Commit that
+code in benches/bank_code.inc, which every bench reads. The rows trim_code and
+trim_loss check that the code keeps trim range at both ends and that the
+committed code is the bench's choice. The bench picks 0101 on the extracted
+leaves and picked 0111 on the schematic, because Magic counts some capacitance
+twice inside each MIM (see Layout and extraction).
+
+The bank logic is transistor level. Each bit has an inverter from VOFF (VCAS at
+the top level) to VSS whose output biases the switch's middle node through a
+90 um resistor, so an off switch sits at VOFF and an on switch at VSS. The
+bank_logic bench of signoff/tune_bank.toml steps all 16 codes through 1.8 V
+drivers and 1 kohm, and counts the middle nodes more than 0.1 V off their level.
+The IP holds no synthesised logic, so no gate-level bench, reset test or
+digital flow applies.
 
 Power-down and wake-up
 ----------------------
 
-With PD high, the pass switch MS_IN opens the IREF pin and small NMOS switches
-pull VCAS, VBIAS, VB_SF and M1C's gate to VSS, so every branch is off: VDD takes
-at most 0.023 uA and the IREF pin at most 2.9 pA at every corner, with PD at
-1.8 V on a 1.98 V supply. When PD falls, IREF charges VCAS, and the follower MF
-charges M1's gate capacitor C_G from VDD through R_G, so the wake-up is set by
-R_G C_G and the charge of C_C rather than by 20 uA. M1's current settles to 1 %
-within 1.37 us at every corner, and the gain read 2 us after PD falls is within
-0.043 dB of the gain read at 3 us. R_C and C_C set the dominant pole of the
-replica loop; a 1 % step of IREF and a PD toggle ring down by 54 dB or more.
+Hold PD high to turn the LNA off. The pass switch MS_IN then opens the IREF
+pin, and small NMOS switches pull VCAS, VBIAS, VB_SF and M1C's gate to VSS, so
+every branch is off: VDD takes at most 0.023 uA and the IREF pin at most 2.9 pA
+at every corner, with PD at 1.8 V on a 1.98 V supply (extracted, run S4). When
+PD falls, IREF charges VCAS, and the follower MF charges M1's gate capacitor C_G
+from VDD through R_G, so the wake-up is set by R_G C_G and the charge of C_C
+rather than by 20 uA. M1's current settles to 1 % within 1.37 us at every
+corner, and the gain read 2 us after PD falls is within 0.043 dB of the gain
+read at 3 us. You can therefore start a reception 2 us after PD falls. R_C and
+C_C set the dominant pole of the replica loop. A 1 % step of IREF and a PD
+toggle ring down by 54 dB or more.
+
+.. image:: plots/wake_up.png
+
+The plot above (``doc/plots/wake_up.py``, plots run, extracted) shows M1's
+current, the supply current and the output tone at -40 dBm after PD falls, at tt
+and at ss_cold. M1's current starts to rise about 0.5 us after PD falls and is
+within 1 % of its final value at 0.93 us (tt) and 1.23 us (ss_cold).
+
+Noise
+-----
+
+The NF is read from .noise on the extracted netlist with a noiseless 50 ohm
+source, so F = 1 + inoise^2 / (4 k 290 K 50), and it includes the pad,
+bondwire and coil losses. It is 4.38 dB at tt and 5.81 dB at ss_hot, where the
+detuned tank adds to the load term.
+
+.. image:: plots/noise_figure.png
+
+The NF against frequency (``doc/plots/noise_figure.py``, plots run, extracted)
+moves by at most 0.07 dB over 863 to 870 MHz at any corner. At ss_hot it crosses
+6 dB near 880 MHz, above the band.
+
+Noise budget
+~~~~~~~~~~~~
+
+The Python noise model (``hootgate/noise_model.py``) evaluates the budget of the
+reference paper (Stücke et al., "LNA for Low-Power, Low Data Rate PAN
+Applications", Sect. 4.2):
+
+.. code-block:: text
+
+   F = 1 + (F_MOST - 1) + (F_load - 1) + (F_others - 1)
+
+   F_MOST - 1  = (T / T0) (gamma / alpha) (g_m / g_ms) |1 + Y_x Z_s|^2 Psi_CG / (g_ms R_s G_pad)
+   F_load - 1  = (T / T0) (R_p / R_s) / |G_v*|^2 / G_pad
+   |G_v*|      = g_drain |Z(DRAIN)| / |1 + Y_in Z_s|
+   F_others - 1 = (pad) + (choke + gate + follower) / G_pad + (cascode and bias)
+
+Here R_s and Z_s are the resistance and impedance that the pad and bondwire
+present to RFIN, G_pad is their available gain, and T0 is 290 K. With the
+specification's hand case (g_ms R_s = 1, gamma / alpha = 0.9, R_p = 500 ohm,
+other terms 0.1) the model gives F = 2.40, NF = 3.80 dB, and F_load reduces to
+1 + 4 R_s / R_p. In the paper's circuit Cgs is not resonated, and ``|1 + Y_x Z_s|^2``
+becomes its ``1 + 1 / Q_in^2``. Here the choke tunes Cgs out, and Y_x keeps the
+choke's loss and the part of the input admittance that carries no channel
+current. Psi_CG is the paper's share of induced gate noise with its correlation
+(``|c| = 0.395``, delta = 2 gamma). The kit's BSIM4 cards use tnoimod = 1, which
+has no induced gate noise, so the model is compared with Psi_CG = 1 and prints
+the figure with it as well: at every corner it lowers NF by under 0.001 dB,
+since Q_in is near 20.
+
+Every parameter comes from a block simulation at the same corner, inside the
+model bench, never from the LNA's own .noise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - How it is found
+   * - g_m, g_mb, g_ds, Cgs
+     - M1's own netlist lines alone at the gate, source and drain voltages of
+       the stage block's operating point
+   * - g_d0, S_id, gamma, alpha
+     - the same device at V_DS = 0 for g_d0, and its .noise into a short at
+       868.3 MHz for S_id (thermal and flicker), gamma = S_id / (4 k T g_d0),
+       alpha = g_m / g_d0
+   * - Y_in, g_drain, Y_mid
+     - stage block (bias_mirror, cg_stage and the choke, drain held at VDD)
+       driven from an ideal source at RFIN, then with a test current pulled out
+       of M1's drain
+   * - Z(DRAIN), R_p
+     - tank block (coil, tune_bank at the committed code, follower with the
+       mixer load, bias, on the package's supply wires) plus the stage's output
+       admittance from the stage block fed through the pad, R_p = Re Z(DRAIN)
+   * - R_s, Z_s, G_pad
+     - pad and bondwire as a scikit-rf two-port, from the bench's package
+       values
+   * - choke
+     - the choke alone, its loss conductance G_ch, term ``G_ch |Z_s|^2 / R_s``
+   * - gate
+     - M1's gate resistance from its drawn fingers, 1.83 ohm, as in the
+       gate-resistance bench
+   * - follower
+     - follower block with the bias and the mixer load, input noise from an
+       ideal source at VDD, referred through ``|G_v*|``
+   * - cascode and bias
+     - every other noise source of the stage block fed from the generator
+       through the pad, referred through its transfer
+
+The model bench then runs the LNA's own .noise with the same gate resistors and
+prints nf_model_db, nf_transistor_db and nf_error_db for the model_agreement
+row. The budget term by term (model, run S4) beside the transistors (extracted,
+run S4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - gamma / alpha
+     - 1.39
+     - 1.39
+     - 1.50
+     - 1.42
+   * - g_ms R_s
+     - 1.16
+     - 1.26
+     - 1.02
+     - 1.05
+   * - R_p (ohm)
+     - 609
+     - 364
+     - 360
+     - 371
+   * - F_MOST - 1
+     - 1.044
+     - 0.804
+     - 1.527
+     - 1.379
+   * - F_load - 1
+     - 0.351
+     - 0.266
+     - 0.470
+     - 0.484
+   * - F_others - 1
+     - 0.313
+     - 0.317
+     - 0.704
+     - 0.575
+   * - of which follower
+     - 0.153
+     - 0.180
+     - 0.446
+     - 0.382
+   * - of which cascode and bias
+     - 0.090
+     - 0.077
+     - 0.174
+     - 0.110
+   * - of which pad, choke and gate
+     - 0.070
+     - 0.059
+     - 0.084
+     - 0.082
+   * - NF, model (dB)
+     - 4.33
+     - 3.78
+     - 5.68
+     - 5.36
+   * - NF, transistors with gate resistance (dB)
+     - 4.45
+     - 3.93
+     - 5.88
+     - 5.42
+   * - Error (dB)
+     - 0.12
+     - 0.16
+     - 0.20
+     - 0.06
+
+.. image:: plots/noise_budget.png
+
+Note that gamma here is large (1.6 to 1.9) because it holds M1's flicker noise
+at 868.3 MHz and because g_d0 at V_DS = 0 is below g_m at L = 0.15 um, where
+drain-induced barrier lowering raises the current at the operating point.
+gamma / alpha, which sets F_MOST, does not depend on g_d0. R_p falls from 609
+to about 365 ohm at the other corners because the tank is detuned and Re Z(DRAIN)
+is read at 868.3 MHz. The model reads 0.06 to 0.20 dB below the transistors.
+The remaining gap sits in M1's term, whose referral through the cascode is
+first order.
+
+The row load_noise holds the load term at 0.6 or less. At ss_hot the 6 dB limit
+(F = 3.98) leaves 0.75 for the load beside the MOST and other terms (2.23), and
+the row keeps 0.15 of that for the model's own error. The planted fault
+drain_coil_loss, which adds the drain coil's loss a second time at the top
+level, raises the load term to 0.94 at ff_hot and is caught by that row.
+
+Gate resistance
+~~~~~~~~~~~~~~~
+
+The kit's nfet models carry no gate resistance, and the extraction is
+capacitance only, so the gate-resistance bench (``python3 -m
+hootgate.gate_noise``) inserts it. For M1, M1C and M_SF it finds every finger on
+the device's gate net in the netlist that the row simulates, and takes each
+finger as contacted at both ends, as the layout scripts draw them: a twelfth of
+the finger's poly, 48.2 ohm per square, in series with half of one 152 ohm
+contact cut, with all fingers in parallel. The sheet and contact resistance come
+from the extraction section of the kit's Magic technology file for sky130A. This
+gives 1.83 ohm for M1 (100 fingers of 4 um), 8.40 ohm for M1C (25 fingers of
+5 um) and 17.5 ohm for M_SF (12 fingers of 5 um). The strap metal is left out.
+With these resistors in the netlist, NF at ss_hot rises from 5.81 to 5.88 dB.
+
+Linearity
+---------
+
+.. image:: plots/two_tone.png
+
+The two-tone bench applies two tones of -35 dBm at 866 and 871 MHz and reads
+the output over 0.5 to 1.5 us on a 1 MHz grid, so every tone and product falls
+on a bin. At tt the third-order products sit 66.4 and 65.1 dB under the tones,
+and IIP3 is -2.43 dBm (``doc/plots/two_tone.py``, plots run, extracted). The
+worst IIP3 of the three corners that the row names is -2.43 dBm, at tt.
 
 Strong signals and device voltages
-----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The strong-signal bench (``python3 -m hootgate.strong``) applies a -20 dBm
 tone, the largest an 802.15.4 receiver must take, at the committed code and at
@@ -168,21 +640,6 @@ and gate-drain voltages, which the bench judges. Note that the kit documents
 the models of its 1.8 V devices for VDS and VGS up to 1.95 V (SkyWater SKY130
 PDK documentation, device details of the 1.8 V NMOS and PMOS), below the
 specification's 1.98 V supply maximum.
-
-Gate resistance
----------------
-
-The kit's nfet models carry no gate resistance, and the extraction is
-capacitance only, so the gate-resistance bench (``python3 -m
-hootgate.gate_noise``) inserts it. For M1, M1C and M_SF it finds every finger on
-the device's gate net in the netlist that the row simulates, and takes each
-finger as contacted at both ends, as the layout scripts draw them: a twelfth of
-the finger's poly, 48.2 ohm per square, in series with half of one 152 ohm
-contact cut, with all fingers in parallel. The sheet and contact resistance come
-from the extraction section of the kit's Magic technology file for sky130A. This
-gives 1.83 ohm for M1 (100 fingers of 4 um), 8.40 ohm for M1C (25 fingers of
-5 um) and 17.5 ohm for M_SF (12 fingers of 5 um). The strap metal is left out.
-With these resistors in the netlist, NF at ss_hot rises from 5.81 to 5.88 dB.
 
 Project limits
 --------------
@@ -231,10 +688,18 @@ its own.
      - 6 dB at every corner
      - The NF limit of the specification, with the gate resistance that the
        models leave out.
+   * - load_noise
+     - 0.6 at every corner
+     - What the 6 dB limit leaves for the load term at ss_hot, less a margin
+       for the model's error (see Noise budget).
    * - trim_code, trim_loss
      - code 3 to 12, 0.5 dB
      - The bank must keep trim range at both ends, and the committed code
        must be the trim bench's choice.
+   * - bank_logic (signoff/tune_bank.toml)
+     - 0 wrong middle nodes
+     - Every off switch must sit at VOFF and every on switch at VSS, within
+       0.1 V, at each of the 16 codes.
 
 Input transistor
 ----------------
@@ -243,7 +708,7 @@ M1 is 100 fingers of 4 um at L = 0.15 um. The sweep below, from
 ``doc/plots/m1_sweep.py`` (M1 alone at 1 mA and tt, 100 fingers at every width,
 drain at its gate as in the replica), gives g_ms, the inversion coefficient
 from G(if) = g_ms U_T / I_D = 2 / (1 + sqrt(4 if + 1)), gamma(if) from the
-paper's Eqs. 9 and 10 with L_eff = 0.15 um, and |Zin| = |1 / (g_ms + j w C_gs)|.
+paper's Eqs. 9 and 10 with L_eff = 0.15 um, and ``|Zin| = |1 / (g_ms + j w C_gs)|``.
 At 400 um, g_ms is 21.5 mS and if is 1.4, in moderate inversion.
 
 .. image:: plots/m1_sweep.png
@@ -292,3 +757,56 @@ and the code chosen on the extracted leaves (0101) may sit one step low.
    * - tune_bank
      - C_RET, damping branch
      - 223 pF MOS (L = 2 um) under MIM, and 223 pF through 3.4 ohm
+
+Planted faults
+--------------
+
+Each sign-off configuration carries planted faults, as patches that CI applies
+to a copy. Every one of them is caught in run S4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - choke_value (signoff/lna.toml)
+     - the source choke written as 4 nH in place of 40 nH
+     - s11, -2.9 dB at ff_hot
+   * - cascode_on_vbias (signoff/lna.toml)
+     - the stage's VCAS port wired to VBIAS at the top level
+     - m1_current, 0.30 mA at ss_cold
+   * - pd_unconnected (signoff/lna.toml)
+     - the PD pins of the leaves tied to VSS
+     - power_down_current_bank, 1.6 mA at ff_hot
+   * - drain_coil_loss (signoff/lna.toml)
+     - the drain coil's loss added a second time, a Q of 4
+     - load_noise, a model figure, 0.94 at ff_hot
+   * - cascode_gate_strap (signoff/cg_stage.toml)
+     - the via stack that joins R_C to C_C and M1C's gate placed at R_C's
+       VCAS end in the layout
+     - LVS
+   * - lsb_bias_on_code (signoff/tune_bank.toml)
+     - R_B0 fed from CODE0 in place of its complement, in the schematic and
+       the layout
+     - bank_logic, 8 wrong middle nodes at every corner
+
+What was not run
+----------------
+
+- IIP3 at ff_hot, and the supply current at any corner but tt: the
+  specification states them at the typical and slow corners, and at the
+  typical corner only.
+- IIP3 and the yield on the schematic in run S4: both come from the extracted
+  leaves there, and from the schematic in run S2 only.
+- The yield at any supply and temperature but 1.6 V and 85 C.
+- Gate resistance in the locked NF row: the kit's models have none, so it
+  enters only the rows nf_gate_resistance and model_agreement.
+- Induced gate noise in the transistors: the kit's cards have none, so the
+  model's figure with it is printed but not compared.
+- Resistance of the wiring: the extraction holds capacitance only.
+- Electromagnetic models of the coils, pads and bondwires: they are lumped.
+- The range crossings (``make crossings``) on the extracted leaves: they were
+  run on the schematic only (design notes).
+- A gate-level logic bench, a reset test or a digital flow: the IP holds no
+  synthesised logic.

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design by reviewers who worked concrete failing
 cases through it by hand. The table below keeps each finding, the fix that the
 design carries, and the run that covers it with what the run showed. Unless a
-row says otherwise, the figures come from run S3 (``signoff run
-signoff/lna.toml`` with all four leaves drawn and extracted, see the README).
+row says otherwise, the figures come from run S4 (``signoff run
+signoff/lna.toml`` with all four leaves drawn and extracted, see the README),
+which repeats every figure of the earlier run S3 and adds the noise model.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +66,11 @@ signoff/lna.toml`` with all four leaves drawn and extracted, see the README).
      - medium
      - R_P budgeted at 550 ohm loaded; the model is to take R_P as Re Z(DRAIN).
      - noise bench, nf row: 5.81 dB at ss_hot against 6 dB, 5.88 dB with the
-       gate resistance (case L2). The model and the model_agreement row are
-       not written yet (open).
+       gate resistance (case L2). The model bench takes R_P as Re Z(DRAIN) of
+       the tank block at each corner: 609 ohm at tt and 360 to 371 ohm at the
+       detuned corners, with a load term of 0.27 to 0.48 (row load_noise, at
+       most 0.6). The model is within 0.20 dB of the transistors at every
+       corner (model_agreement row).
    * - 6
      - A 1 us IIP3 record with 1 MHz tone spacing put IM3 next to the tones;
        a Hann window would read about -32 dBm.

@@ -21,15 +21,18 @@ network (Stücke et al., "LNA for Low-Power, Low Data Rate PAN Applications", Se
 
 ## Results
 
-Two runs give the figures below. Run S3 is `signoff run signoff/lna.toml` with all four leaves
+Two runs give the figures below. Run S4 is `signoff run signoff/lna.toml` with all four leaves
 drawn, so that every bench simulates their extracted netlists (Magic, capacitance only, with the
-parallel fingers of each device merged by `make extract`). Run S2 is the same command on the
-schematic netlists, before the leaves were drawn. Both leave their tables in
-build/signoff/lna/spec/. Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, res and cap high),
-ss_hot (1.6 V, 85 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low). The bank code
-is chosen once at tt by the trim bench: 0111 on the schematic and 0101 on the extracted leaves.
+parallel fingers of each device merged by `make extract`), and the model bench evaluates the Python
+noise model from block simulations of those netlists. Run S2 is the same command on the
+schematic netlists, before the leaves were drawn and before the model existed. Both leave their
+tables in build/signoff/lna/spec/. Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, res and
+cap high), ss_hot (1.6 V, 85 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low). The
+bank code is chosen once at tt by the trim bench: 0111 on the schematic and 0101 on the extracted
+leaves. doc/datasheet.rst gives every row with its source and run, the noise budget term by term
+and the plots.
 
-| Row | Limit | Extracted, tt | Extracted, worst | Where | Schematic, worst | Status |
+| Row | Limit | Extracted, tt (S4) | Extracted, worst (S4) | Where | Schematic, worst (S2) | Status |
 |---|---|---|---|---|---|---|
 | Gain, input pin to mixer gate | >= 10 dB | 20.42 dB | 17.15 dB | ss_hot | 16.62 dB | met |
 | S11, 863 to 870 MHz | <= -10 dB | -23.6 dB | -21.3 dB | ff_hot | -19.4 dB | met |
@@ -37,7 +40,7 @@ is chosen once at tt by the trim bench: 0111 on the schematic and 0101 on the ex
 | IIP3, two-tone transient | >= -15 dBm | -2.43 dBm | -2.43 dBm | tt | -0.48 dBm | met |
 | Supply current | <= 3.2 mA | 1.524 mA | | tt only | 1.522 mA | met |
 | Yield of gain and S11, 1.6 V, 85 C | >= 0.95 | 1.00 (200 of 200) | | | 1.00 (200 of 200) | met |
-| Noise model against transistors | <= 0.5 dB | | | | | open, model not written |
+| Noise model against transistors, NF error | <= 0.5 dB | 0.12 dB | 0.20 dB | ss_hot | not run | met |
 | Tone gain after PD release, tt | >= 10 dB | 20.44 dB | | tt only | 20.35 dB | met |
 | Tone gain after PD release | >= 10 dB | 20.44 dB | 17.10 dB | ss_hot | 16.70 dB | met |
 | Ringing decay after four kicks, three codes | >= 40 dB | 70.3 dB | 54.3 dB | ss_hot | 57.6 dB | met |
@@ -46,7 +49,7 @@ is chosen once at tt by the trim bench: 0111 on the schematic and 0101 on the ex
 
 The project adds its own rows. Their limits are explained in doc/datasheet.rst.
 
-| Project row | Limit | Extracted, tt | Extracted, worst | Where | Schematic, worst | Status |
+| Project row | Limit | Extracted, tt (S4) | Extracted, worst (S4) | Where | Schematic, worst (S2) | Status |
 |---|---|---|---|---|---|---|
 | VDD current in power-down, committed code | <= 1 uA | 0.001 uA | 0.023 uA | ff_hot | 0.021 uA | met |
 | VDD current in power-down, codes 1111 and 0000 | <= 1 uA | 0.0004 uA | 0.022 uA | ff_hot | 0.021 uA | met |
@@ -60,10 +63,14 @@ The project adds its own rows. Their limits are explained in doc/datasheet.rst.
 | Gain at -40 dBm less gain at -20 dBm | <= 1 dB | 0.05 dB | 0.06 dB | ss_cold | 0.02 dB | met |
 | Largest thin-oxide device voltage, -20 dBm | <= 1.98 V | 1.804 V | 1.983 V | ff_hot | 1.983 V | out of reach |
 | NF with the gate resistance of M1, M1C, M_SF | <= 6 dB | 4.45 dB | 5.88 dB | ss_hot | 5.84 dB | met |
+| Load term F_load - 1 of the noise model | <= 0.6 | 0.351 | 0.484 | ff_hot | not run | met |
 | Best bank code at tt | 3 to 12 | 5 | | tt only | 7 | met |
 | Gain lost at the committed code | <= 0.5 dB | 0 dB | | tt only | 0 dB | met |
+| Bank middle nodes off their level, 16 codes (tune_bank) | 0 | 0 | 0 | every corner | not run | met |
 
-Two rows stay open as out of reach, each with three records in signoff/attempts. The kit's MIM
+The noise model reads 4.33 dB at tt against 4.45 dB from the transistors (with gate resistance),
+and 5.68 against 5.88 dB at ss_hot. Two rows stay open as out of reach, each with three records
+in signoff/attempts. The kit's MIM
 corners of about 11 % move the tank's centre by 5 to 6 % at ss_cold and ff_hot with the code held
 from tt. With a -20 dBm tone at ff_hot, the largest device voltage is that across the MOS
 capacitors of C_RET, which is the on-chip supply itself, rippling about 3 mV above its 1.98 V
@@ -71,8 +78,8 @@ setting. Open rows and parts not built yet are listed with their reasons in sign
 which CI prints.
 
 Each leaf is drawn by one Magic script in layout/ and signed off on its own (`signoff run
-signoff/LEAF.toml`): zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS
-match, and one row on the leaf alone at the four corners on its extracted netlist.
+signoff/LEAF.toml`, run S4): zero DRC errors in the kit's KLayout deck and in Magic's full rules, an
+LVS match, and its own rows at the four corners on its extracted netlist.
 
 | Leaf | Size | Area | Row on the leaf, extracted | Worst |
 |---|---|---|---|---|
@@ -80,6 +87,7 @@ match, and one row on the leaf alone at the four corners on its extracted netlis
 | bias_mirror | 40.5 x 37.1 um | 1,502 um2 | Stand-in M1 current, 0.9 to 1.1 mA | 0.969 mA, ff_hot |
 | follower | 37.2 x 52.4 um | 1,947 um2 | Gain DRAIN to OUT, at least 0.7 | 0.857, ss_hot |
 | tune_bank | 434.1 x 151.4 um | 65,732 um2 | Return capacitor impedance, at most 2 ohm | 0.746 ohm, ff_hot |
+| tune_bank | | | Middle nodes off their level over the 16 codes, none | 0, every corner |
 
 ![The four leaves, from left: cg_stage, bias_mirror, follower and tune_bank](doc/plots/layout.png)
 
@@ -119,13 +127,18 @@ the pending list, and CI passes with it. SIGNOFF FAIL fails CI.
 | cells/ | the leaves as xschem schematics, the SPICE top level lna.spice and the coil model |
 | layout/ | one Magic script per leaf, which places the kit's device generators and wires them |
 | benches/ | ngspice testbenches, the shared package include and the bank code |
-| hootgate/ | measurement code: IIP3 post-processing, process draw, yield, trim, strong-signal and gate-resistance commands, and the merge of parallel fingers |
+| hootgate/ | the noise model and its model bench, and measurement code: IIP3 post-processing, process draw, yield, trim, strong-signal and gate-resistance commands, and the merge of parallel fingers |
 | signoff/ | the LNA's and each leaf's sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | datasheet, design review table, design notes and plots with their generators |
+| doc/ | datasheet, design review table, design notes and plots with their generators (`make plots`, outside CI) |
 
 To change the bank code, run the trim bench (`signoff sim signoff/lna.toml trim --corner tt`)
 and commit the code that it prints in benches/bank_code.inc.
 
-The IP holds no synthesised logic: its only logic is the PD switches and the bank's code
-inverters, at transistor level, so no logic bench, reset test or digital flow applies.
+To evaluate the noise model on a parameter file of your own, run `python3 -m hootgate.noise_model
+FILE.toml`; tests/cases/model/params_hand.toml holds the specification's hand case. The model
+bench writes the parameters that it found to parameters.toml in its run folder.
+
+The IP holds no synthesised logic. Its only logic is transistor level: the PD switches and the
+bank's code inverters, which the bank_logic bench of signoff/tune_bank.toml checks at all 16
+codes. No Icarus reset test or OpenROAD flow applies, and none is run.
