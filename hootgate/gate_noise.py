@@ -69,6 +69,19 @@ def with_gate_resistors(text, targets=TARGETS):
     return "\n".join(result) + "\n", {name: gate_resistance(fingers) for name, fingers in found.items()}
 
 
+def noise_figure(bench, path, header, cells, command):
+    """nf_db of a noise bench's circuit and control block, run on the given cells."""
+    circuit = deck.circuit_lines(bench)
+    control = deck.control_lines(bench)
+    path = deck.write_deck(path, "noise with gate resistance", Path(header).resolve(), [], Path(cells).resolve(),
+                           circuit, control)
+    progress(command, f"running ngspice on {path}")
+    found = deck.run(path, Path(path).parent, ["nf_db"])["nf_db"]
+    if len(found) != 1:
+        raise Failure(f"the bench printed nf_db {len(found)} times")
+    return found[0]
+
+
 def main(argv=None):
     parser = deck.command_parser(COMMAND, RUN_FILES)
     parser.add_argument("--bench", default="benches/noise.sp")
@@ -87,16 +100,8 @@ def main(argv=None):
         progress(COMMAND, f"{name}: {ohms:.3f} ohm of gate resistance")
 
     # Run the noise bench on that netlist
-    circuit = deck.circuit_lines(options.bench)
-    control = deck.control_lines(options.bench)
-    path = deck.write_deck(folder / "gate_noise.sp", "noise with gate resistance", Path(options.header).resolve(), [],
-                           changed.resolve(), circuit, control)
-    progress(COMMAND, f"running ngspice on {path}")
-    found = deck.run(path, folder, ["nf_db"])["nf_db"]
-    if len(found) != 1:
-        raise Failure(f"the bench printed nf_db {len(found)} times")
-
-    print(f"nf_db = {found[0]:.4f}")
+    found = noise_figure(options.bench, folder / "gate_noise.sp", options.header, changed, COMMAND)
+    print(f"nf_db = {found:.4f}")
     for name, ohms in resistances.items():
         print(f"rgate_{name}_ohm = {ohms:.4f}")
 

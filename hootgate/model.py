@@ -1,5 +1,6 @@
 # Noise model against the transistors
 
+import dataclasses
 import math
 import os
 from pathlib import Path
@@ -306,12 +307,11 @@ class Bench:
         # DRAIN carries the tank and the stage's output
         y_drain = 1 / complex(tank["z_tank_re"], tank["z_tank_im"]) + complex(matched["y_out_re"], matched["y_out_im"])
         z_drain = 1 / y_drain
-        gamma = device["drain_noise"] / (4 * noise_model.BOLTZMANN * temperature * device["gd0"])
-        return noise_model.Parameters(
+        parameters = noise_model.Parameters(
             temperature_k=temperature, frequency_hz=FREQUENCY,
             g_m=device["gm"], g_mb=device["gmb"], g_ds=device["gds"], g_d0=device["gd0"],
             drain_noise=device["drain_noise"], c_gs=abs(device["cgs"]),
-            delta=2 * gamma, correlation=noise_model.C_LONG_CHANNEL,
+            delta=0.0, correlation=noise_model.C_LONG_CHANNEL,
             y_in_re=stage["y_in_re"], y_in_im=stage["y_in_im"],
             # The probe sees M1's own output conductance beside the cascode
             y_mid_re=stage["y_mid_re"] - device["gds"], y_mid_im=stage["y_mid_im"],
@@ -320,6 +320,9 @@ class Bench:
             g_drain=stage["g_drain"], r_p=z_drain.real, z_drain=abs(z_drain),
             follower_noise=follower["follower_noise"], stage_noise=matched["noise"],
             stage_transfer=matched["transfer"], generator_ohm=generator)
+
+        # Long-channel ratio of induced gate noise to drain noise, delta = 2 gamma
+        return dataclasses.replace(parameters, delta=2 * parameters.gamma)
 
 
 def main(argv=None):
@@ -341,12 +344,8 @@ def main(argv=None):
         print(line)
 
     # Whole LNA on transistors, with the same gate resistors
-    circuit = deck.circuit_lines(options.bench)
-    control = deck.control_lines(options.bench)
-    path = deck.write_deck(bench.folder / "lna_noise.sp", "LNA noise with gate resistance", bench.header, [],
-                           bench.cells.resolve(), circuit, control)
-    progress(COMMAND, f"running {path.name}")
-    transistor = one(deck.run(path, bench.folder, ["nf_db"]), "nf_db")
+    transistor = gate_noise.noise_figure(options.bench, bench.folder / "lna_noise.sp", bench.header, bench.cells,
+                                         COMMAND)
     model = noise_model.noise_figure_db(terms["total"])
     print(f"nf_transistor_db = {transistor:.4f}")
     print(f"nf_error_db = {abs(model - transistor):.4f}")

@@ -166,13 +166,11 @@ def f_choke(g_choke, z_source, temperature=T0):
     return 1 + temperature / T0 * g_choke * abs(z_source) ** 2 / z_source.real
 
 
-def f_voltage(noise, gain, r_source):
-    """F of a noise voltage density at the drain, referred through |G_v*|."""
-    return 1 + noise / gain ** 2 / (4 * BOLTZMANN * T0 * r_source)
+def f_referred(noise, transfer, r_source):
+    """F of a noise density at the output, referred to a source of R_s through the transfer to that output.
 
-
-def f_transfer(noise, transfer, r_source):
-    """F of a drain noise current density, referred to the generator through the stage's transfer."""
+    A voltage at the drain goes through |G_v*|, a drain current through the stage's transconductance.
+    """
     return 1 + noise / transfer ** 2 / (4 * BOLTZMANN * T0 * r_source)
 
 
@@ -228,13 +226,13 @@ def budget(parameters, with_gate_noise=False):
         "load": f_load(p.r_p, p.r_source, gain, temperature) - 1,
         "choke": f_choke(p.g_choke, p.z_source, temperature) - 1,
         "gate": f_gate(p.r_gate, p.g_m, p.g_ms, p.r_source, factor, temperature) - 1,
-        "follower": f_voltage(p.follower_noise, gain, p.r_source) - 1,
+        "follower": f_referred(p.follower_noise, gain, p.r_source) - 1,
     }
 
     # Refer them to the generator
     terms = {name: value / p.pad_gain for name, value in inner.items()}
     terms["pad"] = f_passive(p.pad_gain, temperature) - 1
-    terms["stage"] = f_transfer(p.stage_noise, p.stage_transfer, p.generator_ohm) - 1
+    terms["stage"] = f_referred(p.stage_noise, p.stage_transfer, p.generator_ohm) - 1
     terms["others"] = sum(terms[name] for name in ("pad", "choke", "gate", "stage", "follower"))
     terms["total"] = 1 + terms["most"] + terms["load"] + terms["others"]
     terms["gain"] = gain
