@@ -223,7 +223,7 @@ def test_function_settle(function):
 
 
 def test_function_m1_current(function):
-    print("M1's current in the source choke")
+    print("M1's current in the drain coil")
     for tau, current in zip((0.3e-6, 0.25e-6), function["m1_ma"]):
         assert current == pytest.approx(1.25 * rise_mean(tau, SETTLED, SETTLED + SPAN), abs=1e-4)
 
@@ -235,9 +235,9 @@ def test_function_never_settles_fails(kit):
         print(f"settle_us = {found['settle_us']}")
 
 
-def test_function_without_choke_fails(kit):
-    print("stand-in without the source choke")
-    with pytest.raises(Failure, match=r"no such vector l\.xdut\.xls\.l1#branch"):
+def test_function_without_drain_coil_fails(kit):
+    print("stand-in without the drain coil")
+    with pytest.raises(Failure, match=r"no such vector l\.xdut\.xld\.l1#branch"):
         simulate(kit, "function", "input", FUNCTION_NAMES)
 
 
@@ -362,12 +362,16 @@ def test_powerdown_reference_pin(powerdown):
 
 
 # bias bench
-BIAS_NAMES = ["m1_ma", "idd_bias_ma", "m1_drain_v", "vbias_v", "vcas_v", "out_v"]
+# The passes take the source DC-coupled, then AC-coupled, then AC-coupled with the coils' DC
+# resistance 20 % up.
+BIAS_NAMES = ["m1_ma", "rfin_mv", "idd_bias_ma", "m1_drain_v", "vbias_v", "vcas_v", "out_v"]
+BIAS_PASSES = [{}, {"source_dc": 0}, {"source_dc": 0, "coil_dc_scale": 1.2}]
+CHOKE_R = 2 * math.pi * TONE * 40e-9 / 8
 
 
 @pytest.fixture(scope="module")
 def bias(kit):
-    return simulate(kit, "bias", "supply", BIAS_NAMES)
+    return simulate(kit, "bias", "supply", BIAS_NAMES, BIAS_PASSES)
 
 
 def test_bias_currents(bias):
@@ -377,12 +381,21 @@ def test_bias_currents(bias):
     current = 0.987e-3
     for _ in range(20):
         current = 0.987e-3 + (VDD - SUPPLY_R * current) / 3.6e3
-    assert bias["m1_ma"] == [pytest.approx(0.987, abs=2e-4)]
-    assert bias["idd_bias_ma"] == [pytest.approx(current * 1e3, abs=1e-5)]
+    assert bias["m1_ma"] == [pytest.approx(0.987, abs=2e-4)] * 3
+    assert bias["idd_bias_ma"] == [pytest.approx(current * 1e3, abs=1e-5)] * 3
+
+
+def test_bias_source_voltage(bias):
+    print("M1's source over the choke's DC resistance, with and without the source's path")
+    source_path = 50 + BONDWIRE_R + 1e-3
+    coupled = 1 / (1 / CHOKE_R + 1 / source_path)
+    expected = [0.987 * coupled, 0.987 * CHOKE_R, 0.987 * 1.2 * CHOKE_R]
+    assert expected == [pytest.approx(17.48, abs=0.01), pytest.approx(26.92, abs=0.01), pytest.approx(32.31, abs=0.01)]
+    assert bias["rfin_mv"] == [pytest.approx(value, rel=1e-4) for value in expected]
 
 
 def test_bias_voltages(bias):
     print("stage, bias and output nodes")
     expected = {"m1_drain_v": 1.2, "vbias_v": 0.55, "vcas_v": 0.9, "out_v": 0.7}
-    assert {name: bias[name] for name in expected} == {name: [pytest.approx(value, abs=1e-6)]
+    assert {name: bias[name] for name in expected} == {name: [pytest.approx(value, abs=1e-6)] * 3
                                                        for name, value in expected.items()}

@@ -4,11 +4,12 @@
 
 .subckt lna RFIN OUT IREF PD CODE3 CODE2 CODE1 CODE0 VDD VSS
 
-* M1's current through the source choke, from VDD while PD is low
+* M1's current through the drain coil and the source choke, from VDD while PD is low
 * It ramps in from 0.3 us to 0.4 us, so a read before 0.4 us comes out low.
+xld VDD DRAIN coil_q8 l=15n
 xls RFIN VSS coil_q8 l=40n
 vramp RAMP 0 pwl(0 0 0.3u 0 0.4u 1)
-bm1 VDD RFIN i = {im1} * v(RAMP) * (1 - v(PD) / {vdd})
+bm1 DRAIN RFIN i = {im1} * v(RAMP) * (1 - v(PD) / {vdd})
 bload VDD VSS i = v(VDD, VSS) / {rload} * (1 - v(PD) / {vdd})
 
 * Leakage while PD is high

@@ -4,13 +4,14 @@
 
 .subckt lna RFIN OUT IREF PD CODE3 CODE2 CODE1 CODE0 VDD VSS
 
-* M1's current through the source choke
+* M1's current through the drain coil and the source choke
 * Once PD falls it follows 1 - exp(-t / tau), drawn from VDD.
+xld VDD DRAIN coil_q8 l=15n
 xls RFIN VSS coil_q8 l=40n
 bon ON 0 v = 1 - v(PD) / {vdd}
 ron ON LAG 1k
 clag LAG 0 {tau / 1k}
-gm1 VDD RFIN LAG 0 {im1}
+gm1 DRAIN RFIN LAG 0 {im1}
 
 * Leakage while PD is high
 gleak VDD VSS PD 0 {ileak / vdd}
