@@ -12,10 +12,10 @@ C {devices/ipin.sym} -400 -240 0 0 {name=p5 lab=CODE0}
 C {devices/ipin.sym} -400 -200 0 0 {name=p6 lab=VOFF}
 C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -300 0 0 {name=C_FIX model=cap_mim_m3_1 W=27.1 L=27.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -300 0 0 {name=C_FIX model=cap_mim_m3_1 W=20.4 L=20.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 -330 0 1 {name=l1 lab=DRAIN}
 C {devices/lab_pin.sym} -100 -270 0 1 {name=l2 lab=VSS}
-T {C_FIX: centres the tank on 868.3 MHz near code 8 at tt, with the devices and wires} -60 -260 0 0 0.2 0.2 {}
+T {Centres the 20 nH tank on 868.3 MHz at mid code at tt, with the devices and wires} -60 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=C_B0 model=cap_mim_m3_1 W=5.9 L=5.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 -30 0 1 {name=l5 lab=MID0}
 C {devices/lab_pin.sym} 2600 30 0 1 {name=l6 lab=DRAIN}

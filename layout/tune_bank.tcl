@@ -216,14 +216,22 @@ rect metal4 [expr {$array_x - 2.05}] [expr {$array_y + 9.9}] [expr {$array_x + 2
 rect metal4 [expr {$array_x + 1.5}] [expr {$array_y + 28.0}] [expr {$array_x + 4.8}] 119.9
 
 # Draw C_FIX with its DRAIN tongue and its VSS plate
+# Offset every shape from the corner given to the generator, which draws the MIM 0.2 um inside
+# it and the top plate's m4 0.195 um further in.
 puts "drawing C_FIX"
-place C_FIX cap_mim_m3_1 [expr {$array_x + 2.0}] 124.0 {w 27.1 l 27.1} 0 1
-rect metal4 [expr {$array_x + 1.0}] 119.4 [expr {$array_x + 29.1}] 124.9
-rect via3 [expr {$array_x + 3.0}] 119.7 [expr {$array_x + 28.5}] 122.2
-rect via4 [expr {$array_x + 4.0}] 126.0 [expr {$array_x + 27.5}] 149.5
-rect metal5 [expr {$array_x + 3.0}] 125.0 [expr {$array_x + 28.5}] 150.5
-pin DRAIN metal5 [expr {$array_x + 14.0}] 146.0 [expr {$array_x + 16.0}] 148.0
-rect metal3 389.0 125.0 [expr {$array_x + 2.3}] 151.3
+set fix_size 20.4
+set fix_x [expr {$array_x + 2.0}]
+set fix_y 124.0
+set fix_right [expr {$fix_x + $fix_size}]
+set fix_top [expr {$fix_y + $fix_size}]
+place C_FIX cap_mim_m3_1 $fix_x $fix_y [list w $fix_size l $fix_size] 0 1
+rect metal4 [expr {$fix_x - 1.0}] 119.4 $fix_right 124.9
+rect via3 [expr {$fix_x + 1.0}] 119.7 [expr {$fix_right - 0.6}] 122.2
+rect via4 [expr {$fix_x + 2.0}] [expr {$fix_y + 2.0}] [expr {$fix_right - 1.6}] [expr {$fix_top - 1.6}]
+rect metal5 [expr {$fix_x + 1.0}] [expr {$fix_y + 1.0}] [expr {$fix_right - 0.6}] [expr {$fix_top - 0.6}]
+set pin_x [expr {$fix_x + $fix_size / 2.0 - 0.55}]
+pin DRAIN metal5 [expr {$pin_x - 1.0}] [expr {$fix_top - 5.1}] [expr {$pin_x + 1.0}] [expr {$fix_top - 3.1}]
+rect metal3 389.0 125.0 [expr {$fix_x + 0.3}] [expr {$fix_top + 0.2}]
 
 # Switch with its gate straps, CODE lane, and VSS and MID straps
 proc draw_switch {name centre_x centre_y fingers lane_bottom} {

@@ -1,12 +1,12 @@
 * tune_bank logic bench
+.include ../../cells/coil_q8.spice
 
 .param step=1u
 .csparam step={step}
 
 * Supply, and the drain coil to DRAIN as in the LNA
 vsupply vdd 0 {vdd}
-lcoil vdd drain 15n
-rcoil vdd drain 655
+xcoil vdd drain coil_q8 l=20n
 
 * Off bias at the corner's VCAS
 vvoff voff 0 {vcas}

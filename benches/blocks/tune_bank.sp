@@ -1,4 +1,5 @@
 * tune_bank block bench
+.include ../../cells/coil_q8.spice
 
 .param code3=0 code2=0 code1=0 code0=0
 
@@ -31,8 +32,7 @@ vsupply2 supply2 0 {vdd}
 lwire_vdd2 supply2 wire_vdd2 1n
 rwire_vdd2 wire_vdd2 vdd2 0.2
 lwire_vss2 vss2 0 0.2n
-lcoil vdd2 drain2 15n
-rcoil vdd2 drain2 655
+xcoil vdd2 drain2 coil_q8 l=20n
 isupply vss2 vdd2 dc 0 ac 1
 rcode3_2 code3_source code3_2 1k
 rcode2_2 code2_source code2_2 1k
