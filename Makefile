@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES := cg_stage bias_mirror follower tune_bank
+LEAVES := cg_stage bias_mirror follower tune_bank esd_rf
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 LAYOUTS := $(foreach leaf,$(LEAVES),build/layout/$(leaf)/$(leaf).mag)
 

@@ -1,2 +1,2 @@
 * Tuning bank code, chosen by the trim bench at tt
-.param code3=0 code2=1 code1=0 code0=1
+.param code3=0 code2=1 code1=1 code0=0

@@ -19,16 +19,21 @@ foreach code 1 0
   alterparam code1 = $code
   alterparam code0 = $code
   reset
-  save i(vsupply) i(viref) v(out)
+  save i(vsupply) i(viref) v(out) l.xdut.xls.l1#branch lbond#branch
   tran 1n 2u
 
   * Read after the currents have settled
   meas tran idd_pd avg i(vsupply) from=1.5u to=2u
   meas tran iref_pd avg i(viref) from=1.5u to=2u
   meas tran out_pd_v avg v(out) from=1.5u to=2u
+
+  * Take RFIN's leakage as what leaves the pin through the choke and the source
+  meas tran choke_pd avg l.xdut.xls.l1#branch from=1.5u to=2u
+  meas tran source_pd avg lbond#branch from=1.5u to=2u
   let idd_pd_ua = -idd_pd * 1e6
   let iref_pd_ua = iref_pd * 1e6
-  print idd_pd_ua iref_pd_ua
+  let rfin_leak_pd_ua = (choke_pd - source_pd) * 1e6
+  print idd_pd_ua iref_pd_ua rfin_leak_pd_ua
   destroy all
 end
 .endc

@@ -10,8 +10,9 @@ C {devices/opin.sym} 40 -360 0 0 {name=p2 lab=VBIAS}
 C {devices/opin.sym} 40 -320 0 0 {name=p3 lab=VCAS}
 C {devices/opin.sym} 40 -280 0 0 {name=p4 lab=VB_SF}
 C {devices/ipin.sym} 40 -240 0 0 {name=p5 lab=PD}
-C {devices/iopin.sym} 40 -200 0 0 {name=p6 lab=VDD}
-C {devices/iopin.sym} 40 -160 0 0 {name=p7 lab=VSS}
+C {devices/ipin.sym} 40 -200 0 0 {name=p6 lab=SENSE}
+C {devices/iopin.sym} 40 -160 0 0 {name=p7 lab=VDD}
+C {devices/iopin.sym} 40 -120 0 0 {name=p8 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MS_IN W=16 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l1 lab=VCAS}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l2 lab=PD}
@@ -27,9 +28,10 @@ T {diode copy of M1C, one finger of M1's width; holds MR's drain at M1's} 660 -2
 C {sky130_fd_pr/nfet_01v8.sym} 940 -300 0 0 {name=MR W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 -330 0 1 {name=l9 lab=REPLICA_DRAIN}
 C {devices/lab_pin.sym} 920 -300 0 0 {name=l10 lab=VBIAS}
-C {devices/lab_pin.sym} 960 -270 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 960 -270 0 1 {name=l11 lab=SENSE}
 C {devices/lab_pin.sym} 960 -300 0 1 {name=l12 lab=VSS}
-T {1:50 copy of M1, two of its 4 um fingers} 980 -260 0 0 0.2 0.2 {}
+T {1:50 copy of M1, two of its 4 um fingers. Source on SENSE, which the top level joins to
+M1's source, so that MR stands on the choke's DC drop as M1 does} 980 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 -300 0 0 {name=MF W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -330 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 1240 -300 0 0 {name=l14 lab=VCAS}
@@ -49,9 +51,9 @@ T {0.8 pF RF bypass of VCAS; R_C and C_C in cg_stage set the loop's dominant pol
 C {sky130_fd_pr/nfet_01v8.sym} 300 -40 0 0 {name=MN_C W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=l23 lab=COPY_DRAIN}
 C {devices/lab_pin.sym} 280 -40 0 0 {name=l24 lab=VBIAS}
-C {devices/lab_pin.sym} 320 -10 0 1 {name=l25 lab=VSS}
+C {devices/lab_pin.sym} 320 -10 0 1 {name=l25 lab=SENSE}
 C {devices/lab_pin.sym} 320 -40 0 1 {name=l26 lab=VSS}
-T {copy of MR} 340 0 0 0 0.2 0.2 {}
+T {copy of MR, source on SENSE as MR's is, so that both carry the same current} 340 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -40 0 0 {name=MN_CC W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -70 0 1 {name=l27 lab=PMOS_GATE}
 C {devices/lab_pin.sym} 600 -40 0 0 {name=l28 lab=VCAS}
@@ -64,12 +66,12 @@ C {devices/lab_pin.sym} 920 -40 0 0 {name=l32 lab=PMOS_GATE}
 C {devices/lab_pin.sym} 960 -70 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 960 -40 0 1 {name=l34 lab=VDD}
 T {low VT for headroom at ss_cold, long L to match} 980 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -40 0 0 {name=MP_M W=32 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -40 0 0 {name=MP_M W=40 L=2 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -10 0 1 {name=l35 lab=VB_SF}
 C {devices/lab_pin.sym} 1240 -40 0 0 {name=l36 lab=PMOS_GATE}
 C {devices/lab_pin.sym} 1280 -70 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 1280 -40 0 1 {name=l38 lab=VDD}
-T {same as MP_D} 1300 0 0 0 0.2 0.2 {}
+T {five fingers of MP_D's size against its four, so MB takes 24 uA and M_SK 0.6 mA} 1300 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 -40 0 0 {name=MB W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -70 0 1 {name=l39 lab=VB_SF}
 C {devices/lab_pin.sym} 1560 -40 0 0 {name=l40 lab=VB_SF}

@@ -24,6 +24,9 @@ PAD = ("rsrc", "lbond", "rbond", "rpad", "cpad")
 SUPPLY = ("lvdd", "rvdd", "lvss")
 MIXER = ("xmixer", "xcmix")
 
+# Input blocks: the replica senses RFIN, so every block with the bias also has the choke
+INPUT = ("xbias", "xstage", "xesd", "xls")
+
 # Ideal supply, and the drain held at it through a noiseless 1 ohm sense
 SUPPLY_IDEAL = ["vsupply vdd 0 {vdd}"]
 SENSE = ["vdrain drain_top 0 {vdd}", "rsense drain_top drain 1 noisy=0"]
@@ -67,7 +70,7 @@ class Design:
         self.root = Path(root)
         self.top, self.includes = elements(self.root / TOP)
         self.package, _ = elements(self.root / PACKAGE)
-        for name in ("xstage", "xbias", "xbank", "xfollow", "xls", "xld"):
+        for name in ("xstage", "xesd", "xbias", "xbank", "xfollow", "xls", "xld"):
             if name not in self.top:
                 raise Failure(f"{TOP} has no instance {name}")
         for name in REFERENCE + DRIVERS + PAD + SUPPLY + MIXER + ("xdut",):
@@ -208,7 +211,7 @@ class Bench:
         control += ["alter @vsource[acmag] = 0", "alter @iprobe[acmag] = 1", f"ac lin 1 {FREQUENCY:.0f} {FREQUENCY:.0f}",
                     f"let ymid = -1 / v(xstage.{middle})", "let y_mid_re = real(ymid)", "let y_mid_im = imag(ymid)",
                     "print y_mid_re y_mid_im"]
-        circuit = SUPPLY_IDEAL + design.common() + design.blocks(("xbias", "xstage", "xls")) + SENSE
+        circuit = SUPPLY_IDEAL + design.common() + design.blocks(INPUT) + SENSE
         circuit += ["vsource rfin 0 dc 0 ac 1", f"iprobe xstage.{middle} 0 dc 0 ac 0"]
         names = [f"node_{index}" for index in range(len(nets))] + ["g_drain", "y_in_re", "y_in_im", "y_mid_re", "y_mid_im"]
         found = self.run("stage", "stage from an ideal source", circuit, control, names)
@@ -256,7 +259,7 @@ class Bench:
                    f"ac lin 1 {FREQUENCY:.0f} {FREQUENCY:.0f}",
                    "let yout = (v(drain_top) - v(drain)) / v(drain)",
                    "let y_out_re = real(yout)", "let y_out_im = imag(yout)", "print y_out_re y_out_im"]
-        circuit = SUPPLY_IDEAL + design.common() + design.blocks(("xbias", "xstage", "xls")) + SENSE
+        circuit = SUPPLY_IDEAL + design.common() + design.blocks(INPUT) + SENSE
         circuit += design.bench(PAD) + ["vgen gen 0 dc 0 ac 1"]
         found = self.run("stage_generator", "stage from the generator", circuit, control,
                          ["transfer", "y_out_re", "y_out_im"])
@@ -266,7 +269,7 @@ class Bench:
     def tank(self):
         """Impedance at DRAIN of everything but the stage, on the package's supply wires, and the choke alone."""
         design = self.design
-        rest = [name for name in design.top if name not in ("xstage", "xls")]
+        rest = [name for name in design.top if name != "xstage"]
         choke = rename(design.top["xls"], design.ports | {"rfin": "choke", "vss": "0"}).split(None, 1)[1]
         circuit = ["vsupply vdd_ext 0 {vdd}"] + design.common("vssi") + design.bench(SUPPLY + MIXER, "vssi")
         circuit += design.blocks(rest, "vddi", "vssi")
@@ -279,7 +282,7 @@ class Bench:
     def follower(self):
         """Follower's input noise, from an ideal source at the drain's level."""
         design = self.design
-        circuit = SUPPLY_IDEAL + design.common() + design.blocks(("xbias", "xfollow")) + design.bench(MIXER)
+        circuit = SUPPLY_IDEAL + design.common() + design.blocks(("xbias", "xfollow", "xls")) + design.bench(MIXER)
         circuit.append("vin drain 0 dc {vdd} ac 1")
         control = [f"noise v(out) vin {NOISE}", "setplot noise1", "let follower_noise = inoise_spectrum[1]^2",
                    "print follower_noise"]

@@ -9,7 +9,7 @@ set unit 0.005
 
 # Paint one rectangle, in um
 proc rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
+    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     paint $layer
 }
 
@@ -38,6 +38,22 @@ proc via3 {x y} {
     square via3 $x $y 0.32
 }
 
+# Drop from metal1 to metal3 at a point
+proc via12 {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+# Run a vertical wire of 0.3 um between two heights
+proc riser {layer x y0 y1} {
+    rect $layer [expr {$x - 0.15}] [expr {min($y0, $y1) - 0.185}] [expr {$x + 0.15}] [expr {max($y0, $y1) + 0.185}]
+}
+
+# Run a horizontal lane of 0.3 um between two points
+proc lane {layer y x0 x1} {
+    rect $layer [expr {min($x0, $x1) - 0.185}] [expr {$y - 0.15}] [expr {max($x0, $x1) + 0.185}] [expr {$y + 0.15}]
+}
+
 # Tie a guard ring's local interconnect to metal1 and metal2
 proc ring_tie {x y} {
     square mcon $x $y 0.17
@@ -64,244 +80,321 @@ proc place {name device x y args} {
 
 # Label a port on a metal shape
 proc pin {name layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
+    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     label $name c $layer
     port make
 }
 
+# Rows: centre, finger count and pitch
+# The matched devices sit mid-row between dummies of their own width and length, so that their
+# mean inverse distances to the diffusion ends come within 10 % of those of M1, M1C and M_SK.
+# MR and MN_C have 22 dummies a side, MRC and MN_CC 5, and MB 7.
+set row(mn_c) {14.6 4.4 46 0.48}
+set row(mr) {14.6 11.0 46 0.48}
+set row(mrc) {6.6 17.8 11 0.48}
+set row(mn_cc) {13.8 17.8 11 0.48}
+set row(mp) {16.35 27.6 11 2.29}
+set row(mb) {13.3 36.4 15 1.29}
+
+proc finger {name k} {
+    lassign $::row($name) x y nf pitch
+    return [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}]
+}
+
+proc stripe {name j} {
+    lassign $::row($name) x y nf pitch
+    return [expr {$x + ($j - $nf / 2.0) * $pitch}]
+}
+
+proc row_y {name} {
+    return [lindex $::row($name) 1]
+}
+
+# Join stripes first to last of a 4 um row, and the gate contacts between them, along its top or bottom
+proc bar {name side first last} {
+    set y [row_y $name]
+    set x0 [expr {[stripe $name $first] - 0.115}]
+    set x1 [expr {[stripe $name $last] + 0.115}]
+    if {$side eq "top"} {
+        rect metal1 $x0 [expr {$y + 2.0}] $x1 [expr {$y + 2.39}]
+    } else {
+        rect metal1 $x0 [expr {$y - 2.39}] $x1 [expr {$y - 2.0}]
+    }
+}
+
+# Trunk columns on metal3
+set x_sense 4.5
+set x_vss 20.5
+set x_vdd 23.6
+set x_vbias 25.6
+set x_vcas 30.875
+set x_vb_sf 32.9
+set x_pd 32.2
+
 # Place the devices
 puts "bias_mirror: placing devices"
-place r_bdeg sky130_fd_pr__res_high_po_0p69 1.0 19.0 w 0.69 l 31
-place mb sky130_fd_pr__nfet_01v8 4.0 32.0 w 4 l 1 nf 1
-place ms_in sky130_fd_pr__pfet_01v8 7.375 32.0 w 8 l 0.5 nf 2
-place mp sky130_fd_pr__pfet_01v8_lvt 21.575 32.0 w 8 l 2 nf 10
-place mrc sky130_fd_pr__nfet_01v8 4.5 18.3 w 4 l 0.15 nf 3
-place mn_cc sky130_fd_pr__nfet_01v8 8.6 18.3 w 4 l 0.15 nf 3
-place mf sky130_fd_pr__nfet_01v8_lvt 12.6 18.3 w 5 l 0.15 nf 4
-place mr sky130_fd_pr__nfet_01v8 4.5 9.9 w 4 l 0.15 nf 4
-place mn_c sky130_fd_pr__nfet_01v8 8.6 9.9 w 4 l 0.15 nf 4
-place md sky130_fd_pr__nfet_01v8 12.6 9.9 w 2 l 0.15 nf 1
-place ms_pair sky130_fd_pr__nfet_01v8 10.0 4.3 w 1 l 0.5 nf 2 botc 0
-place ms_sf sky130_fd_pr__nfet_01v8 13.0 4.3 w 1 l 0.5 nf 1 botc 0
-place c_x sky130_fd_pr__cap_mim_m3_1 29.43 10.9 w 20 l 20
+place r_bdeg sky130_fd_pr__res_high_po_0p69 1.2 19.6 w 0.69 l 31
+foreach name {mn_c mr} {
+    lassign $row($name) x y
+    place $name sky130_fd_pr__nfet_01v8 $x $y w 4 l 0.15 nf 46
+}
+foreach name {mrc mn_cc} {
+    lassign $row($name) x y
+    place $name sky130_fd_pr__nfet_01v8 $x $y w 4 l 0.15 nf 11
+}
+place md sky130_fd_pr__nfet_01v8 19.2 17.8 w 2 l 0.15 nf 1
+place mf sky130_fd_pr__nfet_01v8_lvt 22.6 17.8 w 5 l 0.15 nf 4
+lassign $row(mp) x y
+place mp sky130_fd_pr__pfet_01v8_lvt $x $y w 8 l 2 nf 11
+place ms_in sky130_fd_pr__pfet_01v8 30.875 $y w 8 l 0.5 nf 2
+lassign $row(mb) x y
+place mb sky130_fd_pr__nfet_01v8 $x $y w 4 l 1 nf 15
+place ms_pair sky130_fd_pr__nfet_01v8 34.5 37.0 w 1 l 0.5 nf 2 botc 0
+place ms_sf sky130_fd_pr__nfet_01v8 37.5 37.0 w 1 l 0.5 nf 1 botc 0
+place c_x sky130_fd_pr__cap_mim_m3_1 43.5 10.8 w 20 l 20
 
-# Wire MB as a diode over R_BDEG
-puts "bias_mirror: wiring the follower sink bias"
-rect metal1 4.48 34.0 4.76 34.39
-rect metal1 3.85 25.25 4.15 29.84
-via1 4.0 25.45
-via1 3.355 31.0
-rect metal2 0.84 30.84 3.515 31.16
-rect metal2 0.84 30.84 1.16 35.2
-via1 1.0 35.0
-rect locali 1.9 30.0 2.8 30.4
-rect locali 0.85 0.9 1.15 1.45
+# Wire MR and MN_C: fingers 22 and 23 between 22 dummies a side
+# The drain takes the outer stripes, so that the dummies hang on the drain and no diffusion is
+# added to SENSE, which is the RF input. Each dummy's gate goes to the net on both its sides, as
+# LVS drops a dummy only when gate, drain and source share one net.
+puts "bias_mirror: wiring the replica and its copy"
+foreach name {mn_c mr} {
+    set y [row_y $name]
+    bar $name top 0 22
+    bar $name bottom 0 21
+    bar $name top 25 46
+    bar $name bottom 24 46
 
-# Wire the IREF switch
-puts "bias_mirror: wiring the IREF switch"
-rect metal1 6.75 27.565 8.0 27.795
-rect metal1 7.21 26.0 7.53 27.795
-via1 7.37 26.2
-via1 6.585 34.0
-via1 8.165 34.0
-rect metal2 6.425 33.84 8.325 34.16
-via1 7.375 30.0
-rect metal2 7.215 29.215 7.535 30.16
-via2 7.375 29.4
-rect metal3 7.225 23.2 7.525 29.4
-via2 7.375 23.2
+    # Run the drain lane under the row
+    via1 [stripe $name 10] [expr {$y - 2.195}]
+    via1 [stripe $name 36] [expr {$y - 2.195}]
+    rect metal2 [expr {[stripe $name 0] - 0.115}] [expr {$y - 2.355}] [expr {[stripe $name 46] + 0.115}] [expr {$y - 2.035}]
 
-# Wire the PMOS mirror: fingers 1 to 8 run ABBAABBA between a dummy at each end
-puts "bias_mirror: wiring the PMOS mirror"
-rect metal1 10.29 36.205 32.86 36.435
-rect metal1 10.29 27.565 32.86 27.795
-rect metal1 10.01 36.0 10.29 36.435
-rect metal1 10.01 27.565 10.29 28.0
-rect metal1 32.86 36.0 33.14 36.435
-rect metal1 32.86 27.565 33.14 28.0
-foreach k {0 1 5 9 10} {via1 [expr {10.125 + 2.29 * $k}] 34.6}
-rect metal2 9.965 34.44 33.185 34.76
-foreach k {3 7} {via1 [expr {10.125 + 2.29 * $k}] 32.0}
-rect metal2 16.835 31.84 26.315 32.16
-foreach k {2 4 6 8} {via1 [expr {10.125 + 2.29 * $k}] 29.4}
-rect metal2 9.395 29.24 28.605 29.56
-ring_tie 9.555 29.4
-rect locali 8.7 31.8 9.55 32.2
-rect nwell 8.9 26.905 9.4 37.095
-via2 11.3 34.6
-rect metal3 11.15 24.7 11.45 34.6
-via2 11.3 24.7
-via2 19.0 32.0
-rect metal3 18.85 25.45 19.15 32.0
-via2 19.0 25.45
+    # Bring SENSE from the middle stripe to its trunk
+    via1 [stripe $name 23] $y
+    lane metal2 $y $x_sense [stripe $name 23]
+    via2 $x_sense $y
 
-# Run the lanes between the PMOS row and the NMOS rows
-puts "bias_mirror: wiring the upper lanes"
-rect metal2 7.21 26.0 16.585 26.4
-rect metal2 3.84 25.25 19.185 25.65
-rect metal2 8.915 24.5 11.485 24.9
-rect metal2 3.815 23.0 15.185 23.4
+    # Join finger 22's head to finger 23's contact and take VBIAS up to its lane
+    # Finger 22's own contact below is left alone, grown to the minimum metal1 area.
+    rect poly [expr {[finger $name 22] - 0.075}] [expr {$y + 2.11}] [finger $name 23] [expr {$y + 2.44}]
+    set x [finger $name 22]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 2.46}] [expr {$x + 0.145}] [expr {$y - 2.16}]
+    set x [finger $name 23]
+    via1 $x [expr {$y + 2.31}]
+    riser metal2 $x [expr {$y + 2.31}] [expr {$y + 3.2}]
+    lane metal2 [expr {$y + 3.2}] $x $x_vbias
+    via2 $x_vbias [expr {$y + 3.2}]
+}
+riser metal3 $x_sense 0.0 [row_y mr]
 
-# Wire MRC as a diode with its dummies
-# Each dummy's gate goes to the net on both its sides, as LVS drops a dummy only when gate, drain
-# and source share one net.
+# Wire MRC and MN_CC: finger 5 between 5 dummies a side
 puts "bias_mirror: wiring the replica cascode and its copy"
-rect metal1 3.665 15.91 3.895 16.3
-rect metal1 4.145 20.3 4.375 20.69
-rect metal1 5.105 15.91 5.335 16.3
-via1 3.78 19.0
-via1 4.26 19.0
-rect metal2 3.62 18.84 4.42 19.16
-rect metal2 3.815 18.84 4.185 19.785
-via2 4.0 19.6
-rect metal3 3.85 19.6 4.15 23.2
-via2 4.0 23.2
-via1 4.74 17.6
-via1 5.22 17.6
-rect metal2 4.58 17.44 5.38 17.76
-rect metal2 4.815 16.815 5.185 17.76
-via2 5.0 17.0
-rect metal3 4.85 10.55 5.15 17.0
+set y [row_y mrc]
+bar mrc top 0 5
+bar mrc bottom 0 5
+bar mrc top 7 11
+bar mrc bottom 6 11
+bar mn_cc top 0 4
+bar mn_cc bottom 0 5
+bar mn_cc top 7 11
+bar mn_cc bottom 6 11
 
-# Wire MN_CC with its dummies
-rect metal1 7.765 15.91 7.995 16.3
-rect metal1 9.205 15.91 9.435 16.3
-rect metal1 8.455 20.46 8.745 23.36
-via1 8.6 23.2
-via1 7.88 17.6
-via1 8.36 17.6
-rect metal2 7.72 17.44 8.52 17.76
-rect metal2 7.915 16.815 8.285 17.76
-via2 8.1 17.0
-rect metal3 7.95 10.55 8.25 17.0
-via1 8.84 19.0
-via1 9.32 19.0
-rect metal2 8.68 18.84 9.48 19.16
-rect metal2 8.915 18.84 9.285 19.785
-via2 9.1 19.6
-rect metal3 8.95 19.6 9.25 24.7
-via2 9.1 24.7
+# Run VCAS along the top of the row from MRC's drain and MN_CC's gate
+set y_vcas [expr {$y + 3.2}]
+set x [stripe mrc 2]
+via1 $x [expr {$y + 2.195}]
+riser metal2 $x [expr {$y + 2.195}] $y_vcas
+set x [finger mn_cc 5]
+via1 $x [expr {$y + 2.31}]
+riser metal2 $x [expr {$y + 2.31}] $y_vcas
+lane metal2 $y_vcas [stripe mrc 2] $x_vcas
+
+# Drop REPLICA_DRAIN, COPY_DRAIN and PMOS_GATE to the rows that share them
+set x [stripe mrc 9]
+via12 $x [expr {$y - 2.195}]
+riser metal3 $x [expr {$y - 2.195}] [expr {[row_y mr] - 2.195}]
+via2 $x [expr {[row_y mr] - 2.195}]
+set x [stripe mn_cc 9]
+via12 $x [expr {$y - 2.195}]
+riser metal3 $x [expr {$y - 2.195}] [expr {[row_y mn_c] - 2.195}]
+via2 $x [expr {[row_y mn_c] - 2.195}]
+set x [stripe mn_cc 2]
+via12 $x [expr {$y - 2.195}]
+riser metal3 $x [expr {$y - 2.195}] [expr {[row_y mp] - 2.6}]
+via2 $x [expr {[row_y mp] - 2.6}]
+
+# Wire MD as a diode on VBIAS, its source to the VSS trunk
+puts "bias_mirror: wiring the VBIAS follower"
+set x 19.2
+rect metal1 [expr {$x - 0.335}] [expr {$y - 1.86}] [expr {$x - 0.1}] [expr {$y - 1.0}]
+rect metal1 [expr {$x - 0.145}] [expr {$y + 1.16}] [expr {$x + 0.145}] [expr {$y + 1.46}]
+via1 [expr {$x - 0.22}] [expr {$y - 1.7}]
+via1 [expr {$x + 0.22}] $y
+lane metal2 $y [expr {$x + 0.22}] $x_vss
+via2 $x_vss $y
 
 # Wire MF, gates strapped at both ends
-puts "bias_mirror: wiring the VBIAS follower"
-rect metal1 10.5 20.96 13.465 21.19
-rect metal1 10.5 15.41 12.985 15.64
-rect metal1 10.5 15.41 10.8 21.19
-rect metal1 12.25 20.96 12.55 23.36
-via1 12.4 23.2
-foreach x {11.64 12.6 13.56} {via1 $x 16.6}
-rect metal2 11.48 16.44 13.72 16.76
-rect metal2 11.715 15.815 12.085 16.76
-via2 11.9 16.0
-rect metal3 11.75 12.22 12.05 16.0
-via2 11.9 12.22
-foreach x {12.12 13.08} {via1 $x 20.0}
-rect metal2 11.96 19.84 13.485 20.16
-via2 13.3 20.0
-rect metal3 13.15 20.0 13.45 29.4
-via2 13.3 29.4
+set x 22.6
+rect metal1 [expr {$x - 2.1}] [expr {$y + 2.66}] [expr {$x + 0.865}] [expr {$y + 2.89}]
+rect metal1 [expr {$x - 2.1}] [expr {$y - 2.89}] [expr {$x + 0.385}] [expr {$y - 2.66}]
+rect metal1 [expr {$x - 2.1}] [expr {$y - 2.89}] [expr {$x - 1.8}] [expr {$y + 2.89}]
+rect metal1 [expr {$x - 0.35}] [expr {$y + 2.66}] [expr {$x - 0.05}] $y_vcas
+via1 [expr {$x - 0.2}] $y_vcas
+foreach k {-0.96 0.0 0.96} {via1 [expr {$x + $k}] [expr {$y - 1.7}]}
+lane metal2 [expr {$y - 1.7}] 18.98 $x_vbias
+via2 $x_vbias [expr {$y - 1.7}]
+foreach k {-0.48 0.48} {via1 [expr {$x + $k}] [expr {$y + 1.7}]}
+lane metal2 [expr {$y + 1.7}] [expr {$x - 0.48}] $x_vdd
+via2 $x_vdd [expr {$y + 1.7}]
+riser metal3 $x_vdd [expr {$y + 1.7}] [expr {[row_y mp] + 2.6}]
+via2 $x_vdd [expr {[row_y mp] + 2.6}]
 
-# Tie the middle row's guard rings to the lower row's
-rect locali 3.2 12.7 3.5 15.5
-rect locali 7.3 12.7 7.6 15.5
-rect locali 11.8 11.7 12.1 15.0
-
-# Wire MR and MN_C, each with a grounded dummy at both ends
-puts "bias_mirror: wiring the replica and its copy"
-foreach x0 {4.5 8.6} {
-    rect metal1 [expr {$x0 - 1.075}] 7.51 [expr {$x0 - 0.845}] 7.9
-    rect metal1 [expr {$x0 + 0.845}] 11.9 [expr {$x0 + 1.075}] 12.29
-    via1 [expr {$x0 - 0.24}] 12.22
-    via1 [expr {$x0 + 0.24}] 7.58
-    foreach k {-0.96 -0.48 0.48 0.96} {via1 [expr {$x0 + $k}] 9.25}
-    via1 $x0 10.55
+# Wire the PMOS mirror: fingers 1 to 9 run M M D D M M D D M between two dummies
+# The odd count leaves a source stripe at one end and a drain at the other, so finger 0 is a
+# dummy on VDD and finger 10 one on VB_SF, each with its own gate.
+puts "bias_mirror: wiring the PMOS mirror"
+set y [row_y mp]
+foreach top {4.205 -4.435} {
+    rect metal1 [expr {[finger mp 1] - 0.98}] [expr {$y + $top}] [expr {[finger mp 9] + 0.98}] [expr {$y + $top + 0.23}]
 }
-rect metal2 4.34 10.39 5.185 10.71
-via2 5.0 10.55
-rect metal2 7.915 10.39 8.76 10.71
-via2 8.1 10.55
+foreach {y0 y1} {4.0 4.435 -4.435 -4.0} {
+    rect metal1 [expr {[stripe mp 0] - 0.115}] [expr {$y + $y0}] [finger mp 0] [expr {$y + $y1}]
+    rect metal1 [finger mp 10] [expr {$y + $y0}] [expr {[stripe mp 11] + 0.115}] [expr {$y + $y1}]
+}
+foreach j {0 1 3 5 7 9} {via1 [stripe mp $j] [expr {$y + 2.6}]}
+foreach j {2 6 10 11} {via1 [stripe mp $j] $y}
+foreach j {4 8} {via1 [stripe mp $j] [expr {$y - 2.6}]}
+set x [finger mp 5]
+via1 $x [expr {$y - 4.32}]
+riser metal2 $x [expr {$y - 4.32}] [expr {$y - 2.6}]
+set x [expr {[finger mp 0] - 1.145 - 0.57}]
+ring_tie $x [expr {$y + 2.6}]
+lane metal2 [expr {$y + 2.6}] $x [stripe mp 9]
+lane metal2 $y [stripe mp 2] $x_vb_sf
+lane metal2 [expr {$y - 2.6}] [stripe mn_cc 2] [stripe mp 8]
 
-# Wire MD as a diode
-rect metal1 12.265 10.9 12.495 11.29
-rect metal1 12.455 8.42 12.745 8.74
-rect metal1 12.455 11.06 12.745 12.38
-via1 12.6 12.22
-via1 12.82 9.25
+# Wire the IREF switch: stripes 0 and 2 on IREF, 1 on VCAS, gate up to PD
+puts "bias_mirror: wiring the IREF switch"
+set x $x_vcas
+rect metal1 [expr {$x - 0.625}] [expr {$y + 4.205}] [expr {$x + 0.625}] [expr {$y + 4.435}]
+rect metal1 [expr {$x - 0.15}] [expr {$y + 4.205}] [expr {$x + 0.15}] [expr {$y + 5.76}]
+via1 $x [expr {$y + 5.6}]
+lane metal2 [expr {$y + 5.6}] $x $x_pd
+via2 $x_pd [expr {$y + 5.6}]
+via1 [expr {$x - 0.79}] [expr {$y + 2.0}]
+via1 [expr {$x + 0.79}] [expr {$y + 2.0}]
+lane metal2 [expr {$y + 2.0}] [expr {$x - 0.79}] [expr {$x + 0.79}]
+via12 $x [expr {$y - 2.0}]
+riser metal3 $x 12.0 35.2
+via2 $x [expr {[row_y mrc] + 3.2}]
 
-# Join the sources and guard rings of the lower row
-rect metal2 2.09 9.09 13.6 9.41
-foreach x {2.97 6.03 7.07 10.13 11.81 13.39} {ring_tie $x 9.25}
-via1 2.25 9.25
-rect metal1 2.09 0.24 2.41 9.41
-via1 2.25 0.4
+# Wire MB between its dummies: left half on MB_SOURCE, right half and MB's gate on VB_SF
+# The gate contacts of L = 1 um fingers span 0.96 um, so each half's bar keeps 0.14 um from the
+# other half's stripe or contact next to MB.
+puts "bias_mirror: wiring the follower sink bias"
+set y [row_y mb]
+set x [finger mb 7]
+foreach {y0 y1 y2 y3} {2.0 2.39 2.16 2.39 -2.39 -2.0 -2.39 -2.16} {
+    rect metal1 [expr {[stripe mb 0] - 0.115}] [expr {$y + $y0}] [expr {$x - 0.62}] [expr {$y + $y1}]
+    rect metal1 [expr {$x + 0.62}] [expr {$y + $y0}] [expr {[stripe mb 15] + 0.115}] [expr {$y + $y1}]
+    rect metal1 [expr {$x - 0.48}] [expr {$y + $y2}] [expr {$x + 0.62}] [expr {$y + $y3}]
+}
+set x [stripe mb 1]
+via1 $x [expr {$y + 2.195}]
+rect metal2 1.04 [expr {$y + 2.035}] [expr {$x + 0.16}] [expr {$y + 2.355}]
+rect metal2 1.04 $y 1.36 [expr {$y + 2.355}]
+via1 1.2 $y
+set x 18.6
+via12 $x [expr {$y - 2.195}]
+riser metal3 $x [expr {$y - 2.195}] [row_y mp]
+via2 $x [row_y mp]
 
-# Join the VBIAS gate straps
-rect metal2 4.1 12.06 17.285 12.38
-rect metal2 4.58 7.42 9.0 7.74
-via1 6.55 12.22
-via1 6.55 7.58
-rect metal1 6.42 7.42 6.68 12.38
-
-# Wire the power-down switches
+# Wire the power-down switches: MS_CAS and MS_BIAS share a source, MS_SF stands beside them
 puts "bias_mirror: wiring the power-down switches"
-rect metal1 9.375 4.805 10.625 5.035
-rect metal1 9.85 4.805 10.15 6.46
-via1 10.0 6.3
-rect metal1 9.095 2.49 9.325 3.645
-via1 9.21 2.65
-rect metal1 9.885 0.24 10.115 3.645
-via1 10.0 0.4
-square mcon 10.0 3.17 0.17
-rect metal1 10.675 1.74 10.905 3.645
-via1 10.79 1.9
-rect metal1 12.85 4.805 13.15 6.46
-via1 13.0 6.3
-rect metal1 12.49 0.24 12.72 3.645
-via1 12.605 0.4
-square mcon 12.605 3.17 0.17
-rect metal1 13.28 0.99 13.51 3.645
-via1 13.395 1.15
+set y 37.0
+set y_pd [expr {$y + 1.7}]
+foreach {x0 x1} {33.875 35.125 37.35 37.65} {
+    rect metal1 $x0 [expr {$y + 0.505}] $x1 [expr {$y + 0.735}]
+}
+foreach x {34.5 37.5} {
+    rect metal1 [expr {$x - 0.15}] [expr {$y + 0.505}] [expr {$x + 0.15}] [expr {$y_pd + 0.16}]
+    via1 $x $y_pd
+}
+riser metal3 $x_pd [expr {[row_y mp] + 5.6}] $y_pd
+via2 $x_pd $y_pd
+lane metal2 $y_pd $x_pd 37.5
+foreach {x y_lane} {33.71 35.2 34.5 32.8 35.29 34.4 37.105 32.8 37.895 33.6} {
+    rect metal1 [expr {$x - 0.115}] [expr {$y_lane - 0.16}] [expr {$x + 0.115}] [expr {$y - 0.5}]
+    via1 $x $y_lane
+}
+square mcon 34.5 [expr {$y - 1.13}] 0.17
+square mcon 37.105 [expr {$y - 1.13}] 0.17
+lane metal2 35.2 $x_vcas 33.71
+via2 $x_vcas 35.2
+lane metal2 34.4 $x_vbias 35.29
+via2 $x_vbias 34.4
+riser metal3 $x_vbias [expr {[row_y mn_c] + 3.2}] 34.4
+lane metal2 33.6 $x_vb_sf 37.895
+via2 $x_vb_sf 33.6
+via2 $x_vb_sf [row_y mp]
+riser metal3 $x_vb_sf [row_y mp] 33.6
 
-# Run the lower lanes and the trunks beside the capacitor
-puts "bias_mirror: wiring the lower lanes and trunks"
-rect metal1 0.84 0.24 1.16 1.5
-via1 1.0 0.4
-rect metal2 0.84 0.24 39.485 0.56
+# Return the switches' VSS through the capacitor's bottom plate
+lane metal2 32.8 34.5 53.6
+via2 53.6 32.8
+riser metal3 53.6 32.8 20.5
+
+# Join the substrate rings with local interconnect
+puts "bias_mirror: joining the substrate rings"
+foreach {y x} {4.4 3.0 11.0 3.0 17.8 3.4 36.4 3.05} {
+    rect locali 2.1 [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+}
+foreach x {6.0 14.0 22.0} {
+    rect locali [expr {$x - 0.15}] 7.1 [expr {$x + 0.15}] 8.3
+}
+foreach {x y1} {5.0 15.1 11.5 15.1 19.2 16.1 22.6 14.6} {
+    rect locali [expr {$x - 0.15}] 13.7 [expr {$x + 0.15}] $y1
+}
+rect locali 9.8 17.65 10.6 17.95
+rect locali 16.9 17.65 18.5 17.95
+rect locali 19.9 17.65 21.1 17.95
+
+# Run the VSS bus along the bottom edge
+puts "bias_mirror: wiring VSS"
+rect metal2 0.84 0.2 53.785 0.6
+via1 1.2 3.1
+rect metal2 1.04 0.2 1.36 3.26
+foreach x {10.0 19.0} {
+    ring_tie $x 1.615
+    rect metal2 [expr {$x - 0.16}] 0.2 [expr {$x + 0.16}] 1.775
+}
+via2 $x_vss 0.4
+riser metal3 $x_vss 0.4 [row_y mrc]
 
 # Reach the bottom plate inside its own margin, as unrelated metal3 must keep 1.34 um from the MIM
-rect metal2 39.115 0.24 39.485 1.685
-via2 39.3 1.5
-rect metal2 13.235 0.99 15.885 1.31
-rect metal2 10.63 1.74 17.285 2.06
-rect metal2 9.05 2.49 15.185 2.81
-rect metal2 9.84 6.14 16.585 6.46
-via2 15.0 2.65
-via2 15.0 23.2
-rect metal3 14.85 2.65 15.15 23.2
-via2 15.7 1.15
-via2 15.7 25.45
-rect metal3 15.55 1.15 15.85 25.45
-via2 16.4 6.3
-via2 16.4 26.2
-rect metal3 16.25 6.3 16.55 26.2
-via2 17.1 1.9
-via2 17.1 12.22
-rect metal3 16.95 1.9 17.25 12.22
-via3 15.0 11.0
-rect metal4 14.81 10.81 19.3 11.19
+rect metal2 53.185 0.2 53.555 1.685
+via2 53.37 1.5
+
+# Feed the top plate from the VCAS trunk on metal4
+via3 $x_vcas 12.0
+rect metal4 [expr {$x_vcas - 0.19}] 11.6 34.0 12.4
 
 # Label the ports
 puts "bias_mirror: labelling the ports"
-pin IREF metal2 6.425 33.84 8.325 34.16
-pin VBIAS metal2 13.8 12.06 14.6 12.38
-pin VCAS metal2 13.6 23.0 14.4 23.4
-pin VB_SF metal2 10.0 25.25 11.0 25.65
-pin PD metal2 14.0 26.0 15.0 26.4
-pin VDD metal2 15.0 29.24 16.0 29.56
-pin VSS metal2 4.0 0.24 5.0 0.56
+pin IREF metal2 29.925 29.45 31.825 29.75
+pin VBIAS metal2 26.0 34.25 27.0 34.55
+pin VCAS metal2 27.0 20.85 28.0 21.15
+pin VB_SF metal2 31.5 27.45 32.5 27.75
+pin PD metal2 35.5 38.55 36.5 38.85
+pin SENSE metal3 4.35 0.0 4.65 0.8
+pin VDD metal2 4.0 30.05 5.0 30.35
+pin VSS metal2 6.0 0.2 7.0 0.6
 
 # Save the cell and the generated devices beside it
 select top cell
+lassign [lmap value [box values] {magic::i2u $value}] x0 y0 x1 y1
+puts [format "bias_mirror: cell %.2f x %.2f um, %.0f um2" [expr {$x1 - $x0}] [expr {$y1 - $y0}] [expr {($x1 - $x0) * ($y1 - $y0)}]]
 writeall force
 puts "bias_mirror: saved"
 quit -noprompt

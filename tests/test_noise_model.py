@@ -218,8 +218,8 @@ def standin():
 def test_tank_of_standin(standin):
     print("Z(DRAIN) of a 2 pF, 2 kohm bank and the Q 8 coil on the package's supply wires")
     omega = 2 * math.pi * F0
-    inductance = 15e-9
-    coil = 1 / (1 / (1j * omega * inductance) + 1 / (8 * 2 * 3.14159265 * 868.3e6 * inductance))
+    inductance = 20e-9
+    coil = 1j * omega * inductance + 2 * 3.14159265 * 868.3e6 * inductance / 8
     bank = 1 / (1j * omega * 2e-12 + 1 / 2e3)
     wires = 0.2 + 1j * omega * 1e-9 + 1j * omega * 0.2e-9
     expected = 1 / (1 / bank + 1 / (coil + wires))
@@ -227,7 +227,8 @@ def test_tank_of_standin(standin):
 
     # The M_SF stand-in's gate adds under 1 fF, about 1 ohm here, while leaving out the supply wires moves Z by 200 ohm
     assert complex(found["z_tank_re"], found["z_tank_im"]) == pytest.approx(expected, abs=2)
-    assert found["g_choke"] == pytest.approx(1 / (8 * 2 * 3.14159265 * 868.3e6 * 40e-9), rel=1e-6)
+    choke = 1 / (1j * omega * 40e-9 + 2 * 3.14159265 * 868.3e6 * 40e-9 / 8)
+    assert found["g_choke"] == pytest.approx(choke.real, rel=1e-6)
 
 
 def test_follower_of_standin(standin):

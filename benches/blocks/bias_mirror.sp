@@ -15,10 +15,13 @@ Vsense_ref ref_out iref 0
 Vpd pd_drive 0 pwl(0 {vdd} 4u {vdd} 4.002u 0)
 Rpd pd_drive pd 1k
 
-Xdut iref vbias vcas vb_sf pd vdd_bias 0 bias_mirror
+Xdut iref vbias vcas vb_sf pd sense vdd_bias 0 bias_mirror
+
+* Return M1's source and SENSE to ground through a stand-in of the source choke's DC resistance
+Rchoke sense 0 27.3 tc1=3.5e-3 tc2=-7.5e-7
 
 * Load VBIAS with M1 and its gate network
-Vsense_m1 m1_source 0 0
+Vsense_m1 m1_source sense 0
 XRG vbias m1_gate 0 sky130_fd_pr__res_high_po_1p41 L=14 mult=1
 XCG m1_gate 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=1 m=15
 XM1 m1_drain m1_gate m1_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=400 nf=100
@@ -50,7 +53,7 @@ XMIX 0 out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 
 XCMIX out 0 sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8 mult=1
 
 .control
-save iref vbias vcas vb_sf out m1_drain xdut.replica_drain xdut.pmos_gate xdut.copy_drain
+save iref vbias vcas vb_sf sense out m1_drain xdut.replica_drain xdut.pmos_gate xdut.copy_drain
 + i(vdd) i(vsense_bias) i(vsense_m1) i(vsense_ref)
 echo "bias_mirror: transient, power-down released at 4 us"
 tran 2n 16u
@@ -68,6 +71,7 @@ meas tran i_m1_ma avg m1_ma from=15u to=16u
 meas tran ibias_ua avg bias_ua from=15u to=16u
 meas tran iref_v avg v(iref) from=15u to=16u
 meas tran vbias_v avg v(vbias) from=15u to=16u
+meas tran sense_v avg v(sense) from=15u to=16u
 meas tran vcas_v avg v(vcas) from=15u to=16u
 meas tran vb_sf_v avg v(vb_sf) from=15u to=16u
 meas tran m1_drain_v avg v(m1_drain) from=15u to=16u

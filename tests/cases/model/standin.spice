@@ -1,12 +1,17 @@
 * Stand-in leaves with known tank and follower figures
 
 * Bias outputs held by resistors
-.subckt bias_mirror IREF VBIAS VCAS VB_SF PD VDD VSS
+.subckt bias_mirror IREF VBIAS VCAS VB_SF PD SENSE VDD VSS
 riref IREF VSS 10k
 rbias VBIAS VSS 10k
 rcas VCAS VSS 10k
 rsf VB_SF VSS 10k
 .ends bias_mirror
+
+* Diodes as a small capacitor on RFIN
+.subckt esd_rf RFIN VDD VSS
+cesd RFIN VSS 0.1p
+.ends esd_rf
 
 * Stage stand-in, needed only for the netlist to be whole
 .subckt cg_stage RFIN DRAIN VBIAS VCAS PD VSS
