@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 LAYOUTS := $(foreach leaf,$(LEAVES),build/layout/$(leaf)/$(leaf).mag)
 
 .SECONDEXPANSION:
-.PHONY: all netlists layout extract sim check test signoff crossings plots clean
+.PHONY: all netlists layout extract sim check test signoff crossings stress plots clean
 
 all: netlists layout extract
 
@@ -50,6 +50,10 @@ sim: netlists layout extract
 CROSSINGS := ff_hot_low,ff_cold_high,tt_passives_high,tt_passives_low,ss_hot_high,ss_cold_low
 crossings: netlists layout extract
 	signoff sim benches/crossings.toml ac noise bias powerdown function stability --corner $(CROSSINGS)
+
+# Bias point with the drawn diffusion context of the matched devices, outside CI
+stress: netlists layout extract
+	signoff sim benches/stress/stress.toml stress stress_old_context --corner tt,ss_cold,ss_hot,ff_hot --at vdd=1.6,1.98
 
 # Datasheet plots, which need matplotlib and run the extracted LNA through benches/plots/plots.toml,
 # and the layout picture, which needs klayout
