@@ -5,12 +5,13 @@ hoot-gate amplifies the 868.3 MHz band from the receiver's input pad onto the
 gate of a mixer. The signal enters the source of a common-gate nfet_01v8 (M1)
 at 1 mA, whose g_ms of about 22 mS sets an input resistance near 50 ohm. The
 source returns to ground through a 40 nH choke that resonates the pad and the
-gate-source capacitance. A cascode (M1C) holds M1's drain at the replica's
-drain voltage and isolates the tank. The tank is a 15 nH coil of Q 8 with a
-4-bit MIM bank, and it closes locally through a return capacitor of about
-220 pF. A source follower buffers the tank onto the mixer's gate. A bias
-replica fed from the IREF pin sets M1's current, and the PD pin turns every
-branch off.
+gate-source capacitance. Dual diodes on RFIN take an ESD discharge to the
+supplies. A cascode (M1C) holds M1's drain at the replica's drain voltage and
+isolates the tank. The tank is a 20 nH coil of Q 8 with a 4-bit MIM bank, and
+it closes locally through a return capacitor of about 220 pF. A source
+follower buffers the tank onto the mixer's gate. A bias replica fed from the
+IREF pin sets M1's current; its source sits on RFIN, so it sees the choke's DC
+drop as M1 does. The PD pin turns every branch off.
 
 Each figure on this page names its source and the run that made it:
 
@@ -20,21 +21,30 @@ Each figure on this page names its source and the run that made it:
    * - Run
      - Command
      - Netlists
-   * - S4
+   * - S5
      - ``signoff run signoff/lna.toml`` and ``signoff run signoff/LEAF.toml``
        for each leaf
-     - extracted: all four leaves drawn, extracted by Magic (capacitance
-       only), with the parallel fingers of each device merged
+     - extracted: all five leaves drawn (esd_rf included), extracted by Magic
+       (capacitance only), with the parallel fingers of each device merged;
+       coils with their DC resistance
+   * - S4
+     - the same command before the coils had their DC resistance and before
+       esd_rf, with a 15 nH drain coil
+     - extracted, four leaves
    * - S2
      - ``signoff run signoff/lna.toml``, before the leaves were drawn
      - schematic
    * - model
-     - the model bench of run S4 (``python3 -m hootgate.model``)
+     - the model bench of run S5 (``python3 -m hootgate.model``)
      - block simulations of the extracted leaves, evaluated by the Python
        noise model
    * - plots
      - ``make plots``, which runs each generator in doc/plots through
        ``signoff sim`` on the extracted leaves
+     - extracted
+   * - stress
+     - ``make stress``: the bias bench with sa, sb and sd of every finger of
+       M1, M1C, M_SK and their copies taken from the drawn layouts
      - extracted
 
 Ports
@@ -48,7 +58,8 @@ Ports
      - Function
    * - RFIN
      - in
-     - RF input pad, DC at VSS through the choke L_S
+     - RF input pad, DC near VSS through the choke L_S (13 to 41 mV with
+       M1's 1 mA in the choke's DC resistance, bias bench, run S5)
    * - OUT
      - out
      - buffered output onto the mixer's gate
@@ -81,8 +92,8 @@ Operating conditions
    * - Temperature
      - -20 to 85 C
    * - Reference current into IREF
-     - 20 uA. The pin sits at 1.13 to 1.43 V (bias bench, extracted, run S4),
-       so the reference needs 0.17 V of compliance at 1.6 V.
+     - 20 uA. The pin sits at 1.15 to 1.47 V (bias bench, extracted, run S5),
+       so the reference needs 0.13 V of compliance at 1.6 V.
    * - PD and CODE3..CODE0
      - 1.8 V CMOS levels, whatever the supply
    * - Source and package
@@ -92,9 +103,9 @@ Operating conditions
    * - Load on OUT
      - nfet_01v8 gate, W = 40 um, L = 0.15 um, and 50 fF of MIM
    * - Drain and source coils
-     - 15 nH and 40 nH, Q 8 at 868.3 MHz, off chip
+     - 20 nH and 40 nH on-chip spirals outside the drawn core (see Coils)
    * - Bank code
-     - 0101, chosen once at tt (see below)
+     - 0110, chosen once at tt (see below)
 
 Every bench feeds IREF from a PMOS mirror (pfet_01v8, 160 um by 2 um) on a
 supply of its own at the corner's voltage, so the pin sees a real source's
@@ -123,220 +134,222 @@ names. A worst figure without a corner comes from a row stated at tt alone.
      - Run
    * - Gain, input pin to mixer gate (gain)
      - at least 10 dB
-     - 20.42 dB
-     - 17.15 dB
-     - ss_hot
-     - extracted
-     - S4
-   * - S11, 863 to 870 MHz (s11)
-     - at most -10 dB
-     - -23.6 dB
-     - -21.3 dB
+     - 22.96 dB
+     - 18.84 dB
      - ff_hot
      - extracted
-     - S4
+     - S5
+   * - S11, 863 to 870 MHz (s11)
+     - at most -10 dB
+     - -25.0 dB
+     - -21.4 dB
+     - ss_cold
+     - extracted
+     - S5
    * - NF with pad, bondwire and coil losses (nf)
      - at most 6 dB
-     - 4.38 dB
-     - 5.81 dB
+     - 4.42 dB
+     - 5.83 dB
      - ss_hot
      - extracted
-     - S4
+     - S5
    * - IIP3, two-tone transient (iip3)
      - at least -15 dBm
-     - -2.43 dBm
-     - -2.43 dBm
-     - tt
+     - -3.01 dBm
+     - -5.75 dBm
+     - ss_cold
      - extracted
-     - S4
+     - S5
    * - Supply current (supply_current)
      - at most 3.2 mA
-     - 1.524 mA
+     - 1.643 mA
      -
      -
      - extracted
-     - S4
+     - S5
    * - Yield of gain and S11 at 1.6 V and 85 C (yield)
      - at least 0.95
      - 1.00 (200 of 200)
      -
      -
      - extracted
-     - S4
+     - S5
    * - Noise model against the transistors (model_agreement)
      - at most 0.5 dB
-     - 0.12 dB
-     - 0.20 dB
+     - 0.13 dB
+     - 0.19 dB
      - ss_hot
      - model and extracted
-     - S4
+     - S5
    * - Tone gain after PD falls (function_typical)
      - at least 10 dB
-     - 20.44 dB
+     - 22.98 dB
      -
      -
      - extracted
-     - S4
+     - S5
    * - Tone gain after PD falls (function)
      - at least 10 dB
-     - 20.44 dB
-     - 17.10 dB
+     - 22.98 dB
+     - 18.83 dB
      - ss_hot
      - extracted
-     - S4
+     - S5
    * - Ringing decay after four kicks, three codes (stability)
      - at least 40 dB
-     - 70.3 dB
-     - 54.3 dB
-     - ss_hot
-     - extracted
-     - S4
-   * - NF, stretch (nf_stretch)
-     - at most 4.5 dB
-     - 4.38 dB
-     -
-     -
-     - extracted
-     - S4
-   * - Gain, stretch (gain_stretch)
-     - at least 16 dB
-     - 20.42 dB
-     -
-     -
-     - extracted
-     - S4
-   * - VDD current in power-down, committed code (power_down_current)
-     - at most 1 uA
-     - 0.001 uA
-     - 0.023 uA
+     - 69.7 dB
+     - 69.0 dB
      - ff_hot
      - extracted
-     - S4
+     - S5
+   * - NF, stretch (nf_stretch)
+     - at most 4.5 dB
+     - 4.42 dB
+     -
+     -
+     - extracted
+     - S5
+   * - Gain, stretch (gain_stretch)
+     - at least 16 dB
+     - 22.96 dB
+     -
+     -
+     - extracted
+     - S5
+   * - VDD current in power-down, committed code (power_down_current)
+     - at most 1 uA
+     - 0.002 uA
+     - 0.026 uA
+     - ff_hot
+     - extracted
+     - S5
    * - VDD current in power-down, codes 1111 and 0000
        (power_down_current_bank)
      - at most 1 uA
      - 0.0004 uA
-     - 0.022 uA
+     - 0.025 uA
      - ff_hot
      - extracted
-     - S4
+     - S5
    * - IREF pin current in power-down (reference_power_down)
      - at most 1 uA
      - under 0.001 pA
      - 2.9 pA
      - ff_hot
      - extracted
-     - S4
+     - S5
    * - Wake-up of M1's current to 1 % (wake_up)
      - at most 2 us
-     - 0.93 us
-     - 1.37 us
-     - ss_hot
+     - 1.18 us
+     - 1.52 us
+     - ss_cold
      - extracted
-     - S4
+     - S5
    * - Gain at 2 us against 3 us after PD falls (wake_up_gain)
      - at most 0.1 dB
-     - 0.027 dB
-     - 0.043 dB
-     - ss_hot
+     - under 0.001 dB
+     - 0.0013 dB
+     - ss_cold
      - extracted
-     - S4
-   * - M1 current at 1.6 and 1.98 V (m1_current)
+     - S5
+   * - M1 current at 1.6 and 1.98 V, the coils' DC resistance at 0.8, 1 and
+       1.2 times nominal, the source DC- and AC-coupled (m1_current)
      - 0.9 to 1.1 mA
-     - 0.974 mA
-     - 0.956 mA
-     - ss_cold, 1.6 V
+     - 0.968 to 0.997 mA
+     - 0.938 mA
+     - ss_cold, 1.2 times, AC-coupled, 1.6 V
      - extracted
-     - S4
+     - S5
    * - Gain lost to the package supplies (supply_isolation)
      - at most 1 dB
-     - 0.47 dB
-     - 0.57 dB
-     - ff_hot
+     - 0.43 dB
+     - 0.43 dB
+     - tt
      - extracted
-     - S4
+     - S5
    * - Peaks of v(DRAIN), 0.3 to 2.5 GHz (single_peak)
      - exactly 1
      - 1
      - 1
      - every corner
      - extracted
-     - S4
+     - S5
    * - Drain peak offset from 868.3 MHz (peak_centre)
      - at most 2 %
-     - 0.08 %
-     - 5.72 % (unmet)
+     - 1.35 %
+     - 7.22 % (unmet)
      - ff_hot
      - extracted
-     - S4
+     - S5
    * - Gain at -40 dBm less gain at -20 dBm (strong_compression)
      - at most 1 dB
-     - 0.05 dB
-     - 0.06 dB
+     - 0.67 dB
+     - 0.98 dB
      - ss_cold
      - extracted
-     - S4
+     - S5
    * - Largest thin-oxide device voltage, -20 dBm tone (device_voltage)
      - at most 1.98 V
-     - 1.804 V
-     - 1.983 V (unmet)
+     - 1.806 V
+     - 1.982 V (unmet)
      - ff_hot
      - extracted
-     - S4
+     - S5
    * - NF with the gate resistance of M1, M1C, M_SF (nf_gate_resistance)
      - at most 6 dB
-     - 4.45 dB
-     - 5.88 dB
+     - 4.49 dB
+     - 5.89 dB
      - ss_hot
      - extracted
-     - S4
+     - S5
    * - Load term F_load - 1 of the noise model (load_noise)
      - at most 0.6
-     - 0.351
-     - 0.484
+     - 0.271
+     - 0.443
      - ff_hot
      - model
-     - S4
+     - S5
    * - Best bank code at tt (trim_code)
      - 3 to 12
-     - 5
+     - 6
      -
      -
      - extracted
-     - S4
+     - S5
    * - Gain lost at the committed code (trim_loss)
      - at most 0.5 dB
      - 0 dB
      -
      -
      - extracted
-     - S4
+     - S5
    * - Middle nodes of the bank off their level, 16 codes (bank_logic)
      - 0
      - 0
      - 0
      - every corner
      - extracted tune_bank
-     - S4
+     - S5
 
 Two rows are unmet and stand in signoff/pending as out of reach, each with
 three recorded attempts in signoff/attempts. The kit's MIM corners of about
-11 % move the tank's centre by 5.0 % at ss_cold and 5.7 % at ff_hot with the
+11 % move the tank's centre by 3.8 % at ss_cold and 7.2 % at ff_hot with the
 code held from tt, while the peak stays single and the gain stays above
-17 dB. With a -20 dBm tone at ff_hot, the largest device voltage is that across
-the MOS capacitors of C_RET, which is the on-chip supply itself, rippling about
-3 mV above its 1.98 V setting.
+18.8 dB. With a -20 dBm tone at ff_hot, the largest device voltage is that
+across the MOS capacitors of C_RET, which is the on-chip supply itself, rippling
+about 2 mV above its 1.98 V setting.
 
-The specification states IIP3 and the yield on the schematic. Run S4 takes both
-from the extracted leaves. The schematic figures of run S2 were -0.48 dBm worst
-for IIP3 and 200 of 200 samples for the yield. At 1.6 V and 85 C, the 200
-process-and-mismatch samples of run S4 give gain from 16.7 to 20.3 dB (sigma
-0.59 dB) and S11 from -26.9 to -16.1 dB. The threshold mismatch of the replica
+The specification states IIP3 and the yield on the schematic. Run S5 takes both
+from the extracted leaves. The schematic figures of run S2, with the earlier
+coils and no diodes, were -0.48 dBm worst for IIP3 and 200 of 200 samples for
+the yield. At 1.6 V and 85 C, the 200 process-and-mismatch samples of run S5
+give gain from 17.8 to 22.3 dB (sigma 0.62 dB) and S11 from -31.8 to
+-18.8 dB. The threshold mismatch of the replica
 MR (sigma about 4.5 mV from the kit's mismatch coefficient) moves M1's current
 by about 8 % per sigma. The corner figures leave that out, and the yield samples
 hold it.
 
-Each leaf is also signed off on its own in run S4 (``signoff run
+Each leaf is also signed off on its own in run S5 (``signoff run
 signoff/LEAF.toml``): zero DRC errors, an LVS match and its own rows at the
 four corners, on its extracted netlist.
 
@@ -354,7 +367,7 @@ four corners, on its extracted netlist.
    * - bias_mirror
      - M1 current from a stand-in stage
      - 0.9 to 1.1 mA
-     - 0.969 mA, ff_hot
+     - 0.963 mA, ff_hot
    * - follower
      - Gain from DRAIN to OUT
      - at least 0.7
@@ -367,16 +380,122 @@ four corners, on its extracted netlist.
      - Middle nodes off their level over the 16 codes
      - 0
      - 0, every corner
+   * - esd_rf
+     - Capacitance of both diodes and their wiring on RFIN at 868.3 MHz
+     - at most 200 fF
+     - 127 fF, ss_hot
+   * - esd_rf
+     - Reverse leakage out of RFIN at 85 C
+     - at most 0.1 uA
+     - 1.3e-4 uA, ff_hot
+
+Coils
+-----
+
+Both coils are on-chip spirals outside the drawn core, on the die side of the
+RFIN pad, joined to the core by the RFIN and DRAIN pins; the reference paper
+uses no off-chip coil either. With the drain coil off chip, DRAIN would need a
+pad and bondwire of its own, which moved its peak to 742 MHz in a design
+review case. Every bench models each coil as the specification asks, as a
+lumped L in series with its loss (``cells/coil_q8.spice``). Your spirals must
+meet this table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Source choke L_S
+     - Drain coil L_D
+   * - Inductance
+     - 40 nH
+     - 20 nH
+   * - Q at 868.3 MHz and 27 C
+     - 8
+     - 8
+   * - DC resistance at 27 C, w0 L / 8
+     - 27.3 ohm
+     - 13.6 ohm
+   * - DC resistance spread that the bias holds
+     - 0.8 to 1.2 times
+     - 0.8 to 1.2 times
+   * - Temperature coefficient of the resistance, from 27 C
+     - 3.5e-3 /K and -7.5e-7 /K2
+     - 3.5e-3 /K and -7.5e-7 /K2
+   * - Q at -20 C and at 85 C
+     - 9.6 and 6.7
+     - 9.6 and 6.7
+   * - Self-resonance, assumed
+     - at least 2.6 GHz
+     - at least 2.6 GHz
+   * - DC current
+     - M1's 1 mA and the replica's bias currents
+     - 1 mA
+
+The temperature coefficients are those of the kit's top-metal resistor model,
+sky130_fd_pr__res_generic_m5 (tc1rm5 and tc2rm5 in the SKY130 ngspice model
+library's resistor and capacitor models). The lumped model has no
+self-resonance, so the benches hold only if each spiral's self-resonance lies
+at three times 868.3 MHz or more, above the 0.3 to 2.5 GHz range of the
+single_peak row. The choke's DC resistance lifts RFIN to 13 to 41 mV with M1
+on (run S5). The replica's sources sit on that same node, through the SENSE
+port of bias_mirror, so M1 stays at 0.938 to 1.017 mA over the corners, both
+supply ends, the spread of the DC resistance and both couplings of the source
+(row m1_current).
+
+ESD protection
+--------------
+
+esd_rf puts two diodes on RFIN: D_P (pd2nw_05v5) from RFIN to VDD and D_N
+(pw2nd_05v5) from VSS to RFIN. A positive discharge on the pad goes through
+D_P into VDD, a negative one through D_N from VSS, so neither reaches M1's gate
+oxide, which C_G holds at VSS. The VDD-VSS clamp that closes the path is the
+chip's pad ring's, not the LNA's: connect VDD and VSS to a ring that has one.
+
+The diodes are sized for a 2 kV human-body-model pulse, whose peak is about
+1.33 A (2 kV over 1.5 kohm). The rule is 23 mA per um of junction edge, which
+the one-stripe 2 kV diodes of the IHP Open PDK documentation imply
+(Verification, LVS, section 4.7, ESD devices); this kit's documentation gives
+no such figure, so the rule is an assumption carried from that kit, and the
+diodes are drawn with twice the edge it needs. Each diode is 6 stripes of
+0.45 by 10 um, 125 um of edge against 58 um. Narrow stripes put the most edge
+on the least area and keep the capacitance on RFIN down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Source
+   * - Capacitance on RFIN at 868.3 MHz, diodes and wiring
+     - 110 to 127 fF
+     - esd_rf leaf row, extracted, run S5
+   * - Reverse leakage out of RFIN at 85 C, RFIN at 0 V
+     - 1.2e-4 to 1.3e-4 uA
+     - esd_rf leaf row, extracted, run S5
+   * - RFIN leakage with PD high, every LNA branch
+     - at most 0.0018 uA, ff_hot
+     - powerdown bench, extracted, run S5
+   * - Leaf size
+     - 11.0 x 29.5 um, 324 um2
+     - esd_rf layout
+
+The diodes' capacitance is part of the input match: with them in every bench,
+S11 stays at -21.4 dB or better and NF at 5.83 dB or less. With PD low, RFIN
+sits at 13 to 41 mV, where D_N is reverse-biased by that voltage and D_P by the
+supply; the LNA's leakage with PD low was not read apart from M1's 1 mA.
 
 Gain and match
 --------------
 
 .. image:: plots/response.png
 
-The gain falls to 17.1 dB at the slow and fast corners because the kit's MIM
-corners detune the tank: the peak moves to about 825 MHz at ss_cold and ss_hot
-and to about 915 MHz at ff_hot. The input match does not depend on the tank and
-stays under -21 dB across the band (``doc/plots/response.py``, plots run).
+The gain at 868.3 MHz is 23.0 dB at tt and ss_cold and falls to 18.8 dB at
+ss_hot and ff_hot. The kit's MIM corners detune the tank: the drain peak sits
+at 880 MHz at tt with code 0110, moves to about 835 MHz at ss_cold and ss_hot
+and to about 931 MHz at ff_hot (tank bench, run S5). At ss_cold the cold coils'
+Q of 9.6 makes up for the detuning; at 85 C their Q of 6.7 adds to it. The
+input match does not depend on the tank and stays under -21 dB across the band
+(``doc/plots/response.py``, plots run).
 
 Choosing the bank code
 ----------------------
@@ -386,9 +505,11 @@ The bank code is chosen once, at tt, and held at every corner. The trim bench
 extracted leaves and prints the code of highest gain at 868.3 MHz. Commit that
 code in benches/bank_code.inc, which every bench reads. The rows trim_code and
 trim_loss check that the code keeps trim range at both ends and that the
-committed code is the bench's choice. The bench picks 0101 on the extracted
-leaves and picked 0111 on the schematic, because Magic counts some capacitance
-twice inside each MIM (see Layout and extraction).
+committed code is the bench's choice. The bench picks 0110 on the extracted
+leaves with the 20 nH drain coil (run S5). With the 15 nH coil it picked 0101
+on the extracted leaves (run S4) and 0111 on the schematic (run S2), because
+Magic counts some capacitance twice inside each MIM (see Layout and
+extraction).
 
 The bank logic is transistor level. Each bit has an inverter from VOFF (VCAS at
 the top level) to VSS whose output biases the switch's middle node through a
@@ -403,36 +524,40 @@ Power-down and wake-up
 
 Hold PD high to turn the LNA off. The pass switch MS_IN then opens the IREF
 pin, and small NMOS switches pull VCAS, VBIAS, VB_SF and M1C's gate to VSS, so
-every branch is off: VDD takes at most 0.023 uA and the IREF pin at most 2.9 pA
-at every corner, with PD at 1.8 V on a 1.98 V supply (extracted, run S4). When
+every branch is off: VDD takes at most 0.026 uA and the IREF pin at most 2.9 pA
+at every corner, with PD at 1.8 V on a 1.98 V supply (extracted, run S5). RFIN
+then leaks at most 0.0018 uA, at ff_hot, and the diodes alone 1.3e-4 uA at
+85 C (esd_rf's leaf row). When
 PD falls, IREF charges VCAS, and the follower MF charges M1's gate capacitor C_G
 from VDD through R_G, so the wake-up is set by R_G C_G and the charge of C_C
-rather than by 20 uA. M1's current settles to 1 % within 1.37 us at every
-corner, and the gain read 2 us after PD falls is within 0.043 dB of the gain
+rather than by 20 uA. M1's current settles to 1 % within 1.52 us at every
+corner, and the gain read 2 us after PD falls is within 0.0013 dB of the gain
 read at 3 us. You can therefore start a reception 2 us after PD falls. R_C and
 C_C set the dominant pole of the replica loop. A 1 % step of IREF and a PD
-toggle ring down by 54 dB or more.
+toggle ring down by 69 dB or more. The function bench runs with the source
+DC-coupled; the wake-up with it AC-coupled at 85 C, which the replica's loop
+through RFIN may slow, was not run (see the design review).
 
 .. image:: plots/wake_up.png
 
 The plot above (``doc/plots/wake_up.py``, plots run, extracted) shows M1's
 current, the supply current and the output tone at -40 dBm after PD falls, at tt
-and at ss_cold. M1's current starts to rise about 0.5 us after PD falls and is
-within 1 % of its final value at 0.93 us (tt) and 1.23 us (ss_cold).
+and at ss_cold. M1's current is within 1 % of its final value at 1.18 us (tt,
+0.985 mA) and 1.52 us (ss_cold, 0.948 mA).
 
 Noise
 -----
 
 The NF is read from .noise on the extracted netlist with a noiseless 50 ohm
 source, so F = 1 + inoise^2 / (4 k 290 K 50), and it includes the pad,
-bondwire and coil losses. It is 4.38 dB at tt and 5.81 dB at ss_hot, where the
-detuned tank adds to the load term.
+bondwire and coil losses. It is 4.42 dB at tt and 5.83 dB at ss_hot, where the
+detuned tank and the hot coils add to the load term.
 
 .. image:: plots/noise_figure.png
 
 The NF against frequency (``doc/plots/noise_figure.py``, plots run, extracted)
-moves by at most 0.07 dB over 863 to 870 MHz at any corner. At ss_hot it crosses
-6 dB near 880 MHz, above the band.
+moves by at most 0.03 dB over 863 to 870 MHz at any corner. At ss_hot it crosses
+6 dB near 906 MHz, above the band.
 
 Noise budget
 ~~~~~~~~~~~~
@@ -503,8 +628,8 @@ model bench, never from the LNA's own .noise:
 
 The model bench then runs the LNA's own .noise with the same gate resistors and
 prints nf_model_db, nf_transistor_db and nf_error_db for the model_agreement
-row. The budget term by term (model, run S4) beside the transistors (extracted,
-run S4):
+row. The budget term by term (model, run S5) beside the transistors (extracted,
+run S5):
 
 .. list-table::
    :header-rows: 1
@@ -525,72 +650,73 @@ run S4):
      - 1.02
      - 1.05
    * - R_p (ohm)
-     - 609
-     - 364
-     - 360
-     - 371
+     - 814
+     - 568
+     - 472
+     - 473
    * - F_MOST - 1
-     - 1.044
-     - 0.804
-     - 1.527
-     - 1.379
+     - 1.127
+     - 0.867
+     - 1.650
+     - 1.489
    * - F_load - 1
-     - 0.351
-     - 0.266
-     - 0.470
-     - 0.484
-   * - F_others - 1
-     - 0.313
-     - 0.317
-     - 0.704
-     - 0.575
-   * - of which follower
-     - 0.153
-     - 0.180
-     - 0.446
-     - 0.382
-   * - of which cascode and bias
-     - 0.090
-     - 0.077
+     - 0.271
      - 0.174
-     - 0.110
+     - 0.432
+     - 0.443
+   * - F_others - 1
+     - 0.331
+     - 0.288
+     - 0.639
+     - 0.527
+   * - of which follower
+     - 0.074
+     - 0.064
+     - 0.264
+     - 0.228
+   * - of which cascode and bias
+     - 0.185
+     - 0.168
+     - 0.282
+     - 0.208
    * - of which pad, choke and gate
-     - 0.070
-     - 0.059
-     - 0.084
-     - 0.082
+     - 0.072
+     - 0.056
+     - 0.093
+     - 0.091
    * - NF, model (dB)
-     - 4.33
-     - 3.78
-     - 5.68
-     - 5.36
+     - 4.36
+     - 3.67
+     - 5.71
+     - 5.39
    * - NF, transistors with gate resistance (dB)
-     - 4.45
-     - 3.93
-     - 5.88
-     - 5.42
+     - 4.49
+     - 3.83
+     - 5.89
+     - 5.48
    * - Error (dB)
-     - 0.12
+     - 0.13
      - 0.16
-     - 0.20
-     - 0.06
+     - 0.19
+     - 0.09
 
 .. image:: plots/noise_budget.png
 
 Note that gamma here is large (1.6 to 1.9) because it holds M1's flicker noise
 at 868.3 MHz and because g_d0 at V_DS = 0 is below g_m at L = 0.15 um, where
 drain-induced barrier lowering raises the current at the operating point.
-gamma / alpha, which sets F_MOST, does not depend on g_d0. R_p falls from 609
-to about 365 ohm at the other corners because the tank is detuned and Re Z(DRAIN)
-is read at 868.3 MHz. The model reads 0.06 to 0.20 dB below the transistors.
+gamma / alpha, which sets F_MOST, does not depend on g_d0. R_p falls from 814
+ohm at tt to 470 to 570 ohm at the other corners because the tank is detuned
+and Re Z(DRAIN) is read at 868.3 MHz; at 85 C the drain coil's Q also falls to
+6.7. The model reads 0.09 to 0.19 dB below the transistors.
 The remaining gap sits in M1's term, whose referral through the cascode is
 first order.
 
 The row load_noise holds the load term at 0.6 or less. At ss_hot the 6 dB limit
-(F = 3.98) leaves 0.75 for the load beside the MOST and other terms (2.23), and
-the row keeps 0.15 of that for the model's own error. The planted fault
-drain_coil_loss, which adds the drain coil's loss a second time at the top
-level, raises the load term to 0.94 at ff_hot and is caught by that row.
+(F = 3.98) leaves 0.69 for the load beside the MOST and other terms (2.29 in
+run S5), and the row keeps 0.09 of that for the model's own error. The planted
+fault drain_coil_loss, which adds the drain coil's loss a second time at the top
+level, raises the load term to 0.80 at ff_hot and is caught by that row.
 
 Gate resistance
 ~~~~~~~~~~~~~~~
@@ -605,7 +731,8 @@ contact cut, with all fingers in parallel. The sheet and contact resistance come
 from the extraction section of the kit's Magic technology file for sky130A. This
 gives 1.83 ohm for M1 (100 fingers of 4 um), 8.40 ohm for M1C (25 fingers of
 5 um) and 17.5 ohm for M_SF (12 fingers of 5 um). The strap metal is left out.
-With these resistors in the netlist, NF at ss_hot rises from 5.81 to 5.88 dB.
+With these resistors in the netlist, NF at ss_hot rises from 5.83 to 5.89 dB
+(run S5).
 
 Linearity
 ---------
@@ -614,9 +741,10 @@ Linearity
 
 The two-tone bench applies two tones of -35 dBm at 866 and 871 MHz and reads
 the output over 0.5 to 1.5 us on a 1 MHz grid, so every tone and product falls
-on a bin. At tt the third-order products sit 66.4 and 65.1 dB under the tones,
-and IIP3 is -2.43 dBm (``doc/plots/two_tone.py``, plots run, extracted). The
-worst IIP3 of the three corners that the row names is -2.43 dBm, at tt.
+on a bin. At tt the third-order products sit 64.0 and 65.4 dB under the tones,
+and IIP3 is -3.01 dBm (``doc/plots/two_tone.py``, plots run, extracted). The
+worst IIP3 of the three corners that the row names is -5.75 dBm, at ss_cold
+(run S5).
 
 Strong signals and device voltages
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -625,17 +753,19 @@ The strong-signal bench (``python3 -m hootgate.strong``) applies a -20 dBm
 tone, the largest an 802.15.4 receiver must take, at the committed code and at
 codes 0000 and 1111, and reads the voltage between gate, source and drain of
 every thin-oxide device of the IP over the record. The tone gain at -20 dBm is
-within 0.06 dB of that at -40 dBm at every corner. The bank's off middle nodes
-are biased from VCAS, below VDD, and peak at 1.20 V at ff_hot. The largest device
-voltage is 1.983 V at ff_hot, across the MOS capacitors of C_RET: the on-chip
-supply itself, rippling about 3 mV above its 1.98 V setting with the tone on.
+within 0.98 dB of that at -40 dBm at every corner, the most at ss_cold (run S5):
+the 20 nH drain coil swings DRAIN further than the 15 nH coil did (0.06 dB in
+run S4), and the follower's sink runs at 0.6 mA so that it does not slew. The
+bank's off middle nodes are biased from VCAS, below VDD. The largest device
+voltage is 1.982 V at ff_hot, across the MOS capacitors of C_RET: the on-chip
+supply itself, rippling about 2 mV above its 1.98 V setting with the tone on.
 That row stays open (see signoff/pending). At the other corners the largest is
-1.805 V, a bank switch's gate driven at 1.8 V.
+1.806 to 1.816 V (run S5).
 
 The bench does not judge the junctions to the body: M1C's drain, which swings
-above VDD with the tank, reaches 2.27 V against VSS at ff_hot, well under the
-junctions' breakdown. M_SF's gate reaches 2.37 V against its body at the peaks
-of DRAIN while its channel is inverted, so its oxide sees only the gate-source
+above VDD with the tank, reaches 2.30 V against VSS at ff_hot (run S5), well
+under the junctions' breakdown. M_SF's gate rises above VDD against its body at
+the peaks of DRAIN while its channel is inverted, so its oxide sees only the gate-source
 and gate-drain voltages, which the bench judges. Note that the kit documents
 the models of its 1.8 V devices for VDS and VGS up to 1.95 V (SkyWater SKY130
 PDK documentation, device details of the 1.8 V NMOS and PMOS), below the
@@ -709,7 +839,11 @@ M1 is 100 fingers of 4 um at L = 0.15 um. The sweep below, from
 drain at its gate as in the replica), gives g_ms, the inversion coefficient
 from G(if) = g_ms U_T / I_D = 2 / (1 + sqrt(4 if + 1)), gamma(if) from the
 paper's Eqs. 9 and 10 with L_eff = 0.15 um, and ``|Zin| = |1 / (g_ms + j w C_gs)|``.
-At 400 um, g_ms is 21.5 mS and if is 1.4, in moderate inversion.
+At 400 um, g_ms is 21.5 mS and if is 1.4, in moderate inversion. The
+architecture's first estimate was about 190 um; at that width g_ms is under
+19 mS and |Zin| above 53 ohm at tt, with less margin at the slow, hot corner,
+so M1 is drawn at 400 um. The replica MR is two of M1's 4 um fingers, a 1:50
+copy, and MRC a single 4 um finger in a row drawn as M1C's.
 
 .. image:: plots/m1_sweep.png
 
@@ -724,9 +858,9 @@ the return capacitor alone is 1,120 MOS fingers, and a transient of the LNA
 finger by finger did not finish in 30 minutes. The merged netlist gave the same
 gain and NF at tt to the last printed digit. Note that Magic extracts about
 84 aF per um2 between the top plate's metal 4 and the metal 3 inside every MIM,
-on top of the device (4.4 % of a 20 um unit, about 60 fF of the 1.47 pF C_FIX);
+on top of the device (4.4 % of a 20 um unit, about 35 fF on the 20.4 um C_FIX);
 the extracted tank therefore carries some capacitance that silicon would not,
-and the code chosen on the extracted leaves (0101) may sit one step low.
+and the code chosen on the extracted leaves (0110) may sit one step low.
 
 .. image:: plots/layout.png
 
@@ -744,16 +878,28 @@ and the code chosen on the extracted leaves (0101) may sit one step low.
      - 3.5 kohm, 27.3 pF; 5.1 kohm, 5.5 pF
    * - bias_mirror
      - MR, MRC, MF, MD
-     - 2 x 4 um and 1 x 4 um at L = 0.15 um; low-VT 4 x 5 um; 2 um
+     - 2 x 4 um and 1 x 4 um at L = 0.15 um, the middle fingers of 46- and
+       11-finger rows with dummies; low-VT 4 x 5 um; 2 um
    * - bias_mirror
-     - MS_IN, MB, R_BDEG
-     - 16 um / 0.5 um, 4 um / 1 um, about 15 kohm
+     - MN_C, MN_CC (copy of MR and MRC)
+     - as MR and MRC, in the same rows; sources on SENSE with MR's
+   * - bias_mirror
+     - MP_D, MP_M, MB, R_BDEG
+     - low-VT PMOS 4 and 5 fingers of 8 um / 2 um (sink at 0.6 mA); 4 um /
+       1 um, the middle finger of a 15-finger row; about 15 kohm
+   * - bias_mirror
+     - MS_IN
+     - 16 um / 0.5 um
    * - follower
      - M_SF, M_SK, R_DEG
-     - low-VT 12 x 5 um / 0.15 um, 25 x 4 um / 1 um, about 600 ohm
+     - low-VT 12 x 5 um / 0.15 um, 25 x 4 um / 1 um, about 570 ohm
    * - tune_bank
      - C_FIX, bank
-     - 27.1 um square MIM, 74 fF MIM units in 1, 2, 4 and 8
+     - 20.4 um square MIM, 74 fF MIM units in 1, 2, 4 and 8
+   * - esd_rf
+     - D_P, D_N
+     - pd2nw_05v5 and pw2nd_05v5, each 6 stripes of 0.45 x 10 um (27 um2,
+       125 um of junction edge)
    * - tune_bank
      - C_RET, damping branch
      - 223 pF MOS (L = 2 um) under MIM, and 223 pF through 3.4 ohm
@@ -762,7 +908,7 @@ Planted faults
 --------------
 
 Each sign-off configuration carries planted faults, as patches that CI applies
-to a copy. Every one of them is caught in run S4.
+to a copy. Every one of them is caught in run S5.
 
 .. list-table::
    :header-rows: 1
@@ -772,16 +918,16 @@ to a copy. Every one of them is caught in run S4.
      - Caught by
    * - choke_value (signoff/lna.toml)
      - the source choke written as 4 nH in place of 40 nH
-     - s11, -2.9 dB at ff_hot
+     - s11, -3.2 dB at ff_hot
    * - cascode_on_vbias (signoff/lna.toml)
      - the stage's VCAS port wired to VBIAS at the top level
-     - m1_current, 0.30 mA at ss_cold
+     - m1_current, 0.30 mA at ss_cold, 1.6 V
    * - pd_unconnected (signoff/lna.toml)
      - the PD pins of the leaves tied to VSS
-     - power_down_current_bank, 1.6 mA at ff_hot
+     - power_down_current_bank, 1.7 mA at ff_hot
    * - drain_coil_loss (signoff/lna.toml)
      - the drain coil's loss added a second time, a Q of 4
-     - load_noise, a model figure, 0.94 at ff_hot
+     - load_noise, a model figure, 0.80 at ff_hot
    * - cascode_gate_strap (signoff/cg_stage.toml)
      - the via stack that joins R_C to C_C and M1C's gate placed at R_C's
        VCAS end in the layout
@@ -797,7 +943,7 @@ What was not run
 - IIP3 at ff_hot, and the supply current at any corner but tt: the
   specification states them at the typical and slow corners, and at the
   typical corner only.
-- IIP3 and the yield on the schematic in run S4: both come from the extracted
+- IIP3 and the yield on the schematic in run S5: both come from the extracted
   leaves there, and from the schematic in run S2 only.
 - The yield at any supply and temperature but 1.6 V and 85 C.
 - Gate resistance in the locked NF row: the kit's models have none, so it

@@ -291,3 +291,137 @@ VCAS couples into the tank through the off bank branches (0.09 % of the input
 noise at ss_hot). M_SF's gate reaches 2.37 V against its body at the positive
 peaks of DRAIN, while its channel is inverted, so its oxide sees only the
 gate-source and gate-drain voltages; the strong-signal bench judges those.
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed by reading its netlists, layout scripts and
+extractions and running short benches on them. It found that three figures
+rested on parts that silicon will not give: a coil with no DC resistance, a pad
+with no ESD device, and a replica whose diffusion differed from M1's. The
+figures below come from run S5 (``signoff run signoff/lna.toml`` and each
+leaf's configuration, on the extracted leaves with the new coil model and the
+diodes in every bench) unless a row names another run. D4 and D6 come with the
+drawn macro and stay open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - D1
+     - The coil model put the whole Q-8 loss in parallel, so the choke had no
+       DC resistance. With about 27 ohm of metal in series, M1 ran at 0.62 to
+       0.79 mA: the replica did not see M1's source voltage, and with the
+       source DC-coupled a third of M1's current returned through it, past
+       the bias bench, which read the choke.
+     - high
+     - coil_q8 holds its loss as the spiral's series resistance, w0 L / 8 at
+       27 C, with the top metal's temperature coefficients. The replica's and
+       the follower sink's sources sit on SENSE, tied to RFIN, so they see M1's
+       source voltage. The drain coil is 20 nH and the follower runs at 0.6 mA
+       to hold NF with the hot coil (design notes). The bias bench reads M1's
+       current in the drain coil.
+     - bias bench, row m1_current, at every corner, 1.6 and 1.98 V, the coils'
+       DC resistance at 0.8, 1 and 1.2 times nominal and the source DC- and
+       AC-coupled: 0.938 to 1.017 mA (worst ss_cold, 1.2 times, AC-coupled,
+       1.6 V). Gain at least 18.84 dB (ff_hot), NF at most 5.83 dB (ss_hot),
+       S11 at most -21.4 dB. tests/test_coil.py checks the model's resistance
+       and Q.
+   * - D2
+     - RFIN reached only M1's source, with no ESD device, so a discharge on
+       the pad landed across M1's gate oxide while C_G held its gate at VSS.
+     - high
+     - esd_rf, a drawn leaf of dual diodes (pd2nw_05v5 from RFIN to VDD,
+       pw2nd_05v5 from VSS to RFIN), each 6 stripes of 0.45 by 10 um with
+       125 um of junction edge, twice what a 1.33 A human-body-model pulse
+       needs at the stated 23 mA per um (datasheet). The VDD-VSS clamp is the
+       pad ring's. Every LNA bench includes it.
+     - signoff/esd_rf.toml: capacitance 110 to 127 fF (ss_hot), leakage
+       1.3e-4 uA at 85 C, DRC and LVS clean, SIGNOFF PASS. powerdown bench
+       prints RFIN's leakage with PD high and low. Gain, S11 and NF rows met
+       as in D1; the trim code moved from 5 to 6.
+   * - D3
+     - M1 is one long diffusion, while MR had two active fingers in a
+       four-finger diffusion, with SA and SB of about 0.8 and 1.3 um. With
+       the kit's stress terms applied, M1 read 1.16 to 1.23 mA.
+     - high
+     - MR and MRC are the middle two and middle one fingers of 46- and
+       11-finger rows, drawn as M1's and M1C's fingers are; MB is the middle
+       finger of a 15-finger row, as M_SK's fingers are. Dummies are tied to
+       the adjacent stripe's net.
+     - stress run (``make stress``, sa, sb and sd per finger from the drawn
+       layouts): M1 at 0.963 to 1.019 mA at tt, ss_cold, ss_hot and ff_hot,
+       1.6 and 1.98 V, DC-coupled, and 0.960 to 1.018 mA AC-coupled. The old
+       context read 1.148 to 1.303 mA in the same run. The mean 1/SA of MR is
+       0.9 % under M1's.
+   * - D5
+     - The datasheet called both coils off chip, while every bench has them
+       on the die side of the pads. Off chip, DRAIN would need a pad and
+       bondwire, and its peak moved to 742 MHz.
+     - medium
+     - The datasheet states both coils as on-chip spirals outside the drawn
+       core, lumped, with a table of L, Q at 868.3 MHz, DC resistance,
+       temperature coefficient and the self-resonance assumed.
+     - datasheet, section Coils; tests/test_coil.py.
+
+Review of the real-parts change
+-------------------------------
+
+The bias that sees the choke's drop changes the architecture, so the change
+(SENSE on the replica's sources, a 25 nH drain coil as first proposed, the
+ESD diodes and the diffusion rows) was given with the specification and the
+architecture to a reviewer who had no part in it, before it was built. The
+reviewer ran short ngspice cases on it; its findings and their fixes are
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - C1
+     - With a 25 nH drain coil, M1C's drain-source voltage reached 2.0 to
+       2.1 V and DRAIN 2.63 V with a -20 dBm tone at 1.98 V and -20 C.
+     - medium
+     - The drain coil is 20 nH, with C_FIX at 20.4 um.
+     - strong bench, row device_voltage: the largest device voltage is
+       1.982 V, on C_RET's MOS capacitors at ff_hot (the supply itself, out
+       of reach as before); M1C is not the largest at any corner. At the
+       ff_cold_high crossing (schematic, one run), 1.984 V on the return
+       capacitor, not on M1C.
+   * - C2
+     - The follower slewed at -20 dBm: a 0.5 mA sink needs 0.56 to 0.59 mA at
+       the tone's peaks.
+     - medium
+     - The follower's sink runs at 0.6 mA (MP_M 5 fingers against MP_D 4).
+     - strong bench, row strong_compression: at most 0.98 dB, at ss_cold.
+       That leaves 0.02 dB of margin.
+   * - C3
+     - SENSE adds a path to the replica loop, which slows the wake-up tail at
+       85 C with the source AC-coupled (time constant 1.5 to 1.8 times).
+     - low
+     - None in the circuit.
+     - function bench, row wake_up, with the source DC-coupled: at most
+       1.52 us (ss_cold). The AC-coupled wake-up at 85 C was not run.
+   * - C4
+     - M1 is 400 um wide where the architecture gives 190 um.
+     - low
+     - The datasheet states M1 as 100 fingers of 4 um and MR as 2 fingers
+       of 4 um, a 1:50 ratio.
+     - datasheet, section Layout and extraction.
+
+The reviewer also found sound: SENSE tracks M1's source at DC, the replica loop
+stays overdamped (damping near 9, 17 MHz), power-down still turns every branch
+off, the input match and the bank's range (code 0 at +16.9 %, code 15 at
+-15.5 %) hold, IIP3 stays near -9 dBm by estimate, and the diodes' leakage is
+small. It noted that SENSE's join to RFIN belongs inside the drawn macro,
+which comes with D4.

@@ -9,7 +9,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[2]
-LEAVES = ("cg_stage", "bias_mirror", "follower", "tune_bank")
+LEAVES = ("cg_stage", "bias_mirror", "follower", "tune_bank", "esd_rf")
 GAP_UM = 20.0
 PIXELS = (1600, 480)
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"

@@ -2,105 +2,117 @@
 
 hoot-gate is a common-gate low-noise amplifier for the 868.3 MHz band of an IEEE 802.15.4
 receiver on SKY130. It is meant for a battery-powered sensor chip: the input stage runs at 1 mA in
-moderate inversion, the whole amplifier draws 1.5 mA from 1.6 to 1.98 V, and a power-down pin
-turns off every branch, the bias replica included, and wakes the stage again within 1.4 us. The input transistor M1 is sized from the EKV figures G(if) and gamma(if)
+moderate inversion, the whole amplifier draws 1.6 mA from 1.6 to 1.98 V, and a power-down pin
+turns off every branch, the bias replica included, and wakes the stage again within 1.6 us. The input transistor M1 is sized from the EKV figures G(if) and gamma(if)
 so that g_ms = g_m + g_mb is about 20 mS, which matches the 50 ohm source without a matching
 network (Stücke et al., "LNA for Low-Power, Low Data Rate PAN Applications", Sect. 3 and 4.1).
 
 ```
- 50R  bondwire  pad      RFIN              DRAIN                          OUT
- src --LLL--+--||--+------+--[ M1 | M1C  ]--+--[ follower ]-----------------+--> mixer gate
-                          |    cg_stage     |        |
-                      L_S choke  |  |    L_D coil  tune_bank: bank + C_RET
-                      40 nH      |  |    15 nH     CODE3..CODE0
-                         VSS  VBIAS VCAS
- IREF ----------> [ bias_mirror ] --VBIAS, VCAS--> cg_stage
+ 50R  bondwire  pad      RFIN                DRAIN                          OUT
+ src --LLL--+--||--+------+--+--[ M1 | M1C  ]--+--[ follower ]-----------------+--> mixer gate
+                          |  |    cg_stage     |        |
+                  esd_rf  |  L_S choke |  |    L_D coil  tune_bank: bank + C_RET
+            VDD-|<-+-|<-VSS  40 nH     |  |    20 nH     CODE3..CODE0
+                   |         VSS   VBIAS VCAS
+                 SENSE (RFIN's DC)     |  |
+ IREF ----------> [ bias_mirror ] -----+--+--> cg_stage
                          +---------VB_SF---------> follower sink
  PD -------------> every branch off
 ```
 
 ## Results
 
-Two runs give the figures below. Run S4 is `signoff run signoff/lna.toml` with all four leaves
-drawn, so that every bench simulates their extracted netlists (Magic, capacitance only, with the
-parallel fingers of each device merged by `make extract`), and the model bench evaluates the Python
-noise model from block simulations of those netlists. Run S2 is the same command on the
-schematic netlists, before the leaves were drawn and before the model existed. Both leave their
-tables in build/signoff/lna/spec/. Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, res and
-cap high), ss_hot (1.6 V, 85 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low). The
-bank code is chosen once at tt by the trim bench: 0111 on the schematic and 0101 on the extracted
-leaves. doc/datasheet.rst gives every row with its source and run, the noise budget term by term
-and the plots.
+Two runs give the figures below. Run S5 is `signoff run signoff/lna.toml` with all five leaves
+drawn (the ESD diodes esd_rf included), so that every bench simulates their extracted netlists
+(Magic, capacitance only, with the parallel fingers of each device merged by `make extract`), with
+both coils carrying their DC resistance, and the model bench evaluates the Python noise model from
+block simulations of those netlists. Run S2 is the same command on the schematic netlists, before
+the leaves were drawn, with the earlier coil model (no DC resistance), a 15 nH drain coil and no
+diodes. Both leave their tables in build/signoff/lna/spec/. Corners are tt (1.8 V, 27 C), ss_cold
+(1.6 V, -20 C, res and cap high), ss_hot (1.6 V, 85 C, res and cap high) and ff_hot (1.98 V,
+85 C, res and cap low). The bank code is chosen once at tt by the trim bench: 0110 on the
+extracted leaves in run S5, and 0111 on the schematic in run S2. doc/datasheet.rst gives every
+row with its source and run, the coils that the design needs, the ESD sizing, the noise budget
+term by term and the plots.
 
-| Row | Limit | Extracted, tt (S4) | Extracted, worst (S4) | Where | Schematic, worst (S2) | Status |
+| Row | Limit | Extracted, tt (S5) | Extracted, worst (S5) | Where | Schematic, worst (S2) | Status |
 |---|---|---|---|---|---|---|
-| Gain, input pin to mixer gate | >= 10 dB | 20.42 dB | 17.15 dB | ss_hot | 16.62 dB | met |
-| S11, 863 to 870 MHz | <= -10 dB | -23.6 dB | -21.3 dB | ff_hot | -19.4 dB | met |
-| NF with pad, bondwire and coil losses | <= 6 dB | 4.38 dB | 5.81 dB | ss_hot | 5.77 dB | met |
-| IIP3, two-tone transient | >= -15 dBm | -2.43 dBm | -2.43 dBm | tt | -0.48 dBm | met |
-| Supply current | <= 3.2 mA | 1.524 mA | | tt only | 1.522 mA | met |
+| Gain, input pin to mixer gate | >= 10 dB | 22.96 dB | 18.84 dB | ff_hot | 16.62 dB | met |
+| S11, 863 to 870 MHz | <= -10 dB | -25.0 dB | -21.4 dB | ss_cold | -19.4 dB | met |
+| NF with pad, bondwire and coil losses | <= 6 dB | 4.42 dB | 5.83 dB | ss_hot | 5.77 dB | met |
+| IIP3, two-tone transient | >= -15 dBm | -3.01 dBm | -5.75 dBm | ss_cold | -0.48 dBm | met |
+| Supply current | <= 3.2 mA | 1.643 mA | | tt only | 1.522 mA | met |
 | Yield of gain and S11, 1.6 V, 85 C | >= 0.95 | 1.00 (200 of 200) | | | 1.00 (200 of 200) | met |
-| Noise model against transistors, NF error | <= 0.5 dB | 0.12 dB | 0.20 dB | ss_hot | not run | met |
-| Tone gain after PD release, tt | >= 10 dB | 20.44 dB | | tt only | 20.35 dB | met |
-| Tone gain after PD release | >= 10 dB | 20.44 dB | 17.10 dB | ss_hot | 16.70 dB | met |
-| Ringing decay after four kicks, three codes | >= 40 dB | 70.3 dB | 54.3 dB | ss_hot | 57.6 dB | met |
-| NF, stretch | <= 4.5 dB | 4.38 dB | | tt only | 4.40 dB | met |
-| Gain, stretch | >= 16 dB | 20.42 dB | | tt only | 20.32 dB | met |
+| Noise model against transistors, NF error | <= 0.5 dB | 0.13 dB | 0.19 dB | ss_hot | not run | met |
+| Tone gain after PD release, tt | >= 10 dB | 22.98 dB | | tt only | 20.35 dB | met |
+| Tone gain after PD release | >= 10 dB | 22.98 dB | 18.83 dB | ss_hot | 16.70 dB | met |
+| Ringing decay after four kicks, three codes | >= 40 dB | 69.7 dB | 69.0 dB | ff_hot | 57.6 dB | met |
+| NF, stretch | <= 4.5 dB | 4.42 dB | | tt only | 4.40 dB | met |
+| Gain, stretch | >= 16 dB | 22.96 dB | | tt only | 20.32 dB | met |
 
 The project adds its own rows. Their limits are explained in doc/datasheet.rst.
 
-| Project row | Limit | Extracted, tt (S4) | Extracted, worst (S4) | Where | Schematic, worst (S2) | Status |
+| Project row | Limit | Extracted, tt (S5) | Extracted, worst (S5) | Where | Schematic, worst (S2) | Status |
 |---|---|---|---|---|---|---|
-| VDD current in power-down, committed code | <= 1 uA | 0.001 uA | 0.023 uA | ff_hot | 0.021 uA | met |
-| VDD current in power-down, codes 1111 and 0000 | <= 1 uA | 0.0004 uA | 0.022 uA | ff_hot | 0.021 uA | met |
+| VDD current in power-down, committed code | <= 1 uA | 0.002 uA | 0.026 uA | ff_hot | 0.021 uA | met |
+| VDD current in power-down, codes 1111 and 0000 | <= 1 uA | 0.0004 uA | 0.025 uA | ff_hot | 0.021 uA | met |
 | IREF pin current in power-down, PD at 1.8 V | <= 1 uA | under 0.001 pA | 2.9 pA | ff_hot | 2.8 pA | met |
-| Wake-up of M1's current to 1 % | <= 2 us | 0.93 us | 1.37 us | ss_hot | 1.15 us | met |
-| Gain at 2 us against 3 us after PD | <= 0.1 dB | 0.027 dB | 0.043 dB | ss_hot | 0.043 dB | met |
-| M1 current at 1.6 and 1.98 V | 0.9 to 1.1 mA | 0.974 mA | 0.956 mA | ss_cold, 1.6 V | 0.965 mA | met |
-| Gain lost to the package supplies | <= 1 dB | 0.47 dB | 0.57 dB | ff_hot | 0.56 dB | met |
+| Wake-up of M1's current to 1 % | <= 2 us | 1.18 us | 1.52 us | ss_cold | 1.15 us | met |
+| Gain at 2 us against 3 us after PD | <= 0.1 dB | under 0.001 dB | 0.0013 dB | ss_cold | 0.043 dB | met |
+| M1 current at 1.6 and 1.98 V, coils' DC resistance 0.8 to 1.2 times, source DC- and AC-coupled | 0.9 to 1.1 mA | 0.968 to 0.997 mA | 0.938 mA | ss_cold, 1.2 times, AC-coupled, 1.6 V | 0.965 mA (no DC resistance) | met |
+| Gain lost to the package supplies | <= 1 dB | 0.43 dB | 0.43 dB | tt | 0.56 dB | met |
 | Peaks of v(DRAIN), 0.3 to 2.5 GHz | exactly 1 | 1 | 1 | every corner | 1 | met |
-| Drain peak offset from 868.3 MHz | <= 2 % | 0.08 % | 5.72 % | ff_hot | 6.53 % | out of reach |
-| Gain at -40 dBm less gain at -20 dBm | <= 1 dB | 0.05 dB | 0.06 dB | ss_cold | 0.02 dB | met |
-| Largest thin-oxide device voltage, -20 dBm | <= 1.98 V | 1.804 V | 1.983 V | ff_hot | 1.983 V | out of reach |
-| NF with the gate resistance of M1, M1C, M_SF | <= 6 dB | 4.45 dB | 5.88 dB | ss_hot | 5.84 dB | met |
-| Load term F_load - 1 of the noise model | <= 0.6 | 0.351 | 0.484 | ff_hot | not run | met |
-| Best bank code at tt | 3 to 12 | 5 | | tt only | 7 | met |
+| Drain peak offset from 868.3 MHz | <= 2 % | 1.35 % | 7.22 % | ff_hot | 6.53 % | out of reach |
+| Gain at -40 dBm less gain at -20 dBm | <= 1 dB | 0.67 dB | 0.98 dB | ss_cold | 0.02 dB | met |
+| Largest thin-oxide device voltage, -20 dBm | <= 1.98 V | 1.806 V | 1.982 V | ff_hot | 1.983 V | out of reach |
+| NF with the gate resistance of M1, M1C, M_SF | <= 6 dB | 4.49 dB | 5.89 dB | ss_hot | 5.84 dB | met |
+| Load term F_load - 1 of the noise model | <= 0.6 | 0.271 | 0.443 | ff_hot | not run | met |
+| Best bank code at tt | 3 to 12 | 6 | | tt only | 7 | met |
 | Gain lost at the committed code | <= 0.5 dB | 0 dB | | tt only | 0 dB | met |
 | Bank middle nodes off their level, 16 codes (tune_bank) | 0 | 0 | 0 | every corner | not run | met |
 
-The noise model reads 4.33 dB at tt against 4.45 dB from the transistors (with gate resistance),
-and 5.68 against 5.88 dB at ss_hot. Two rows stay open as out of reach, each with three records
-in signoff/attempts. The kit's MIM
-corners of about 11 % move the tank's centre by 5 to 6 % at ss_cold and ff_hot with the code held
-from tt. With a -20 dBm tone at ff_hot, the largest device voltage is that across the MOS
-capacitors of C_RET, which is the on-chip supply itself, rippling about 3 mV above its 1.98 V
-setting. Open rows and parts not built yet are listed with their reasons in signoff/pending,
-which CI prints.
+The noise model reads 4.36 dB at tt against 4.49 dB from the transistors (with gate resistance),
+and 5.71 against 5.89 dB at ss_hot. Two rows stay open as out of reach, each with three records
+in signoff/attempts. The kit's MIM corners of about 11 % move the tank's centre by 3.8 % at
+ss_cold and 7.2 % at ff_hot with the code held from tt. With a -20 dBm tone at ff_hot, the
+largest device voltage is that across the MOS capacitors of C_RET, which is the on-chip supply
+itself, rippling about 2 mV above its 1.98 V setting. Open rows and parts not built yet are
+listed with their reasons in signoff/pending, which CI prints.
+
+The bias run with the drawn diffusion context of every finger (`make stress`, outside CI: sa, sb
+and sd of M1, M1C, M_SK and their replicas from the layouts) reads M1 at 0.963 to 1.019 mA at
+tt, ss_cold, ss_hot and ff_hot and both supply ends with the source DC-coupled, and 0.960 to
+1.018 mA AC-coupled; the replica's earlier short diffusion read 1.148 to 1.303 mA in the same run.
 
 Each leaf is drawn by one Magic script in layout/ and signed off on its own (`signoff run
-signoff/LEAF.toml`, run S4): zero DRC errors in the kit's KLayout deck and in Magic's full rules, an
+signoff/LEAF.toml`, run S5): zero DRC errors in the kit's KLayout deck and in Magic's full rules, an
 LVS match, and its own rows at the four corners on its extracted netlist.
 
 | Leaf | Size | Area | Row on the leaf, extracted | Worst |
 |---|---|---|---|---|
 | cg_stage | 131.0 x 169.7 um | 22,237 um2 | Re(Zin) at 868.3 MHz, 26 to 96 ohm | 43.2 ohm, ss_cold |
-| bias_mirror | 40.5 x 37.1 um | 1,502 um2 | Stand-in M1 current, 0.9 to 1.1 mA | 0.969 mA, ff_hot |
+| bias_mirror | 54.4 x 39.6 um | 2,151 um2 | Stand-in M1 current, 0.9 to 1.1 mA | 0.963 mA, ff_hot |
 | follower | 37.2 x 52.4 um | 1,947 um2 | Gain DRAIN to OUT, at least 0.7 | 0.857, ss_hot |
 | tune_bank | 434.1 x 151.4 um | 65,732 um2 | Return capacitor impedance, at most 2 ohm | 0.746 ohm, ff_hot |
 | tune_bank | | | Middle nodes off their level over the 16 codes, none | 0, every corner |
+| esd_rf | 11.0 x 29.5 um | 324 um2 | Capacitance on RFIN at 868.3 MHz, at most 200 fF | 127 fF, ss_hot |
+| esd_rf | | | Reverse leakage at 85 C, at most 0.1 uA | 1.3e-4 uA, ff_hot |
 
-![The four leaves, from left: cg_stage, bias_mirror, follower and tune_bank](doc/plots/layout.png)
+The leaves are not yet joined by drawn wiring: the LNA's benches connect them with ideal wires,
+and the drawn macro is listed in signoff/pending.
+
+![The five leaves, from left: cg_stage, bias_mirror, follower, tune_bank and esd_rf](doc/plots/layout.png)
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
-| RFIN | in | RF input pad, DC at VSS through L_S |
+| RFIN | in | RF input pad, DC near VSS through L_S (13 to 41 mV with M1 on), with ESD diodes to VDD and VSS |
 | OUT | out | Buffered output onto the mixer's gate |
-| IREF | in | 20 uA reference current into the pin, which sits at up to 1.43 V |
+| IREF | in | 20 uA reference current into the pin, which sits at up to 1.47 V |
 | PD | in | Power-down, active high, 1.8 V CMOS |
 | CODE3..CODE0 | in | Tuning bank code, binary, CODE3 is the MSB |
-| VDD | supply | 1.6 to 1.98 V |
+| VDD | supply | 1.6 to 1.98 V; the VDD-VSS ESD clamp is the pad ring's |
 | VSS | supply | Ground, one substrate net |
 
 ## Using the project
@@ -113,9 +125,10 @@ doc/plots also need matplotlib, and the layout picture needs the klayout module 
 ```
 make sim      # the LNA at tt: gain, S11, NF and supply current
 make check    # everything CI runs
+make stress   # the bias bench with each finger's drawn diffusion context, outside CI
 ```
 
-`make check` netlists the four leaves with xschem into build/netlists, draws them with their
+`make check` netlists the five leaves with xschem into build/netlists, draws them with their
 Magic scripts into build/layout, extracts them into build/extracted and build/merged, runs the
 Python tests, and runs `signoff run` on each configuration in signoff/: the LNA (signoff/lna.toml)
 and each drawn leaf. The last line of a sign-off run is its
@@ -124,7 +137,7 @@ the pending list, and CI passes with it. SIGNOFF FAIL fails CI.
 
 | Path | Contents |
 |---|---|
-| cells/ | the leaves as xschem schematics, the SPICE top level lna.spice and the coil model |
+| cells/ | the leaves as xschem schematics, the SPICE top level lna.spice and the coil model with its DC resistance |
 | layout/ | one Magic script per leaf, which places the kit's device generators and wires them |
 | benches/ | ngspice testbenches, the shared package include and the bank code |
 | hootgate/ | the noise model and its model bench, and measurement code: IIP3 post-processing, process draw, yield, trim, strong-signal and gate-resistance commands, and the merge of parallel fingers |
