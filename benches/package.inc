@@ -1,7 +1,7 @@
 * Package, reference and mixer load
 
 * Device under test
-xdut rfin out iref pd code3 code2 code1 code0 vddi vssi lna
+xdut rfin out iref pd gain code3 code2 code1 code0 vddi vssi lna
 .include ../cells/lna.spice
 
 * RF source, bondwire and pad
@@ -25,8 +25,12 @@ xref_d ref_gate ref_gate ref_vdd ref_vdd sky130_fd_pr__pfet_01v8 l=2 w=160 nf=8 
 xref_m ref_out ref_gate ref_vdd ref_vdd sky130_fd_pr__pfet_01v8 l=2 w=160 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
 viref ref_out iref 0
 
-* Power-down and code drivers at 1.8 V CMOS levels, whatever the supply
+* Power-down, gain and code drivers at 1.8 V CMOS levels, whatever the supply
+* GAIN is high, the high-gain mode, unless a bench sets gain_high to 0.
+.param gain_high=1
 rpd pd_drive pd 1k
+vgain gain_drive 0 {gain_high * 1.8}
+rgain gain_drive gain 1k
 vcode3 code3_drive 0 {code3 * 1.8}
 vcode2 code2_drive 0 {code2 * 1.8}
 vcode1 code1_drive 0 {code1 * 1.8}

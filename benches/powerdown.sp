@@ -1,7 +1,7 @@
 LNA currents and output level in power-down
 .include package.inc
 
-* Bank code held at 1111, then 0000
+* Bank code held at 1111, then 0000, in high gain and then in low gain
 * With every switch on, a bias path to VDD would show. With every switch off, each middle
 * node holds its off bias through its resistor.
 .param code3=1 code2=1 code1=1 code0=1
@@ -13,7 +13,9 @@ vgen gen 0 dc 0
 vpd pd_drive 0 1.8
 
 .control
+foreach mode 1 0
 foreach code 1 0
+  alterparam gain_high = $mode
   alterparam code3 = $code
   alterparam code2 = $code
   alterparam code1 = $code
@@ -35,5 +37,6 @@ foreach code 1 0
   let rfin_leak_pd_ua = (choke_pd - source_pd) * 1e6
   print idd_pd_ua iref_pd_ua rfin_leak_pd_ua
   destroy all
+end
 end
 .endc

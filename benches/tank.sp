@@ -9,7 +9,7 @@ vpd pd_drive 0 0
 
 * Same LNA on ideal supplies, fed the same way
 * It has its own PD and code drivers and its own output of the reference mirror.
-xideal rfin_i out_i iref_i pd_i code3_i code2_i code1_i code0_i vdd_ideal 0 lna
+xideal rfin_i out_i iref_i pd_i gain code3_i code2_i code1_i code0_i vdd_ideal 0 lna
 videal vdd_ideal 0 {vdd}
 rsrc_i gen src_i 50
 lbond_i src_i bond_i 1.5n

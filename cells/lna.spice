@@ -1,12 +1,12 @@
 * hoot-gate LNA top level
 .include coil_q8.spice
 
-.subckt lna RFIN OUT IREF PD CODE3 CODE2 CODE1 CODE0 VDD VSS
+.subckt lna RFIN OUT IREF PD GAIN CODE3 CODE2 CODE1 CODE0 VDD VSS
 
 * Input stage, pad protection and bias
 * The replica's source senses RFIN, so that M1 and MR share their gate-source voltage whatever
 * the choke's DC drop and whether the source in front of the pad gives a DC path.
-xstage RFIN DRAIN VBIAS VCAS PD VSS cg_stage
+xstage RFIN DRAIN VBIAS VCAS PD GAIN VDD VSS cg_stage
 xesd RFIN VDD VSS esd_rf
 xbias IREF VBIAS VCAS VB_SF PD RFIN VDD VSS bias_mirror
 

@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -138,13 +139,17 @@ def run(deck, folder, names, timeout=900, environ=None):
     log = folder / (deck.stem + ".log")
 
     # Merge the streams, so that a failed measure on stderr is seen beside the values
+    # Line-buffer ngspice's output, since a block-buffered stdout can be cut mid-line by a model
+    # warning on stderr, which then splits a printed value from its name.
+    for tool in ("stdbuf", "ngspice"):
+        if shutil.which(tool) is None:
+            raise Failure(f"{tool} is not installed")
     try:
         with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder, stdin=subprocess.DEVNULL,
+            done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck.resolve())], cwd=folder,
+                                  stdin=subprocess.DEVNULL,
                                   stdout=stream, stderr=subprocess.STDOUT, timeout=timeout,
                                   env=dict(os.environ if environ is None else environ))
-    except FileNotFoundError:
-        raise Failure("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
         raise Failure(f"ngspice did not finish {deck.name} within {timeout} s; see {log}") from None
     # Name the first error line where there is one, else the exit code

@@ -15,15 +15,18 @@ START = 1.0e-6
 CYCLES = 87
 SMALL_EMF = 6.325e-3
 LARGE_EMF = 63.25e-3
+LOW_GAIN_EMF = 0.2
 BITS = ("code3", "code2", "code1", "code0")
 PROBES = ("out", "rfin", "vddi", "vssi")
 
 
-# Runs: label, tone EMF, and every bank bit set to 0 or 1, or None for the committed code
-RUNS = (("-40 dBm, committed code", SMALL_EMF, None),
-        ("-20 dBm, committed code", LARGE_EMF, None),
-        ("-20 dBm, code 0000", LARGE_EMF, 0),
-        ("-20 dBm, code 1111", LARGE_EMF, 1))
+# Runs: label, tone EMF, every bank bit set to 0 or 1 (None for the committed code), GAIN high
+RUNS = (("-40 dBm, committed code", SMALL_EMF, None, 1),
+        ("-20 dBm, committed code", LARGE_EMF, None, 1),
+        ("-20 dBm, code 0000", LARGE_EMF, 0, 1),
+        ("-20 dBm, code 1111", LARGE_EMF, 1, 1),
+        ("-40 dBm, low gain", SMALL_EMF, None, 0),
+        ("-10 dBm, low gain", LOW_GAIN_EMF, None, 0))
 
 
 def tone_gain_db(time, output, source, tone=TONE, start=START, cycles=CYCLES):
@@ -63,8 +66,9 @@ def node(data, name):
 
 def control_lines(nodes, runs):
     lines = []
-    for index, (_, emf, bits) in enumerate(runs):
+    for index, (_, emf, bits, gain_high) in enumerate(runs):
         lines.append(f"alterparam tone_emf = {emf}")
+        lines.append(f"alterparam gain_high = {gain_high}")
         if bits is not None:
             lines += [f"alterparam {bit} = {bits}" for bit in BITS]
         lines.append("reset")
@@ -102,7 +106,7 @@ def main(argv=None):
 
     # Gain at both levels, device voltages at -20 dBm
     gains, stresses, supplies = [], [], []
-    for index, (label, emf, _) in enumerate(RUNS):
+    for index, (label, emf, _, _) in enumerate(RUNS):
         data = raw.read(folder / f"strong_{index}.raw")
         gain = tone_gain_db(data["time"], node(data, "out"), node(data, "rfin"))
         gains.append(gain)
@@ -119,6 +123,9 @@ def main(argv=None):
     print(f"gain_small_db = {gains[0]:.4f}")
     print(f"gain_large_db = {gains[1]:.4f}")
     print(f"compression_db = {gains[0] - gains[1]:.4f}")
+    print(f"gain_low_small_db = {gains[4]:.4f}")
+    print(f"gain_low_large_db = {gains[5]:.4f}")
+    print(f"low_gain_change_db = {abs(gains[5] - gains[4]):.4f}")
     print(f"device_v_max = {max(stress[0] for stress, _ in stresses):.4f}")
     print(f"junction_v_max = {max(junction[0] for _, junction in stresses):.4f}")
     print(f"supply_v_max = {max(supplies):.4f}")

@@ -347,18 +347,20 @@ def test_tank_supply_loss(tank):
 # powerdown bench
 @pytest.fixture(scope="module")
 def powerdown(kit):
-    return simulate(kit, "powerdown", "supply", ["idd_pd_ua", "iref_pd_ua", "out_pd_v"], prints=2)
+    return simulate(kit, "powerdown", "supply", ["idd_pd_ua", "iref_pd_ua", "out_pd_v"], prints=4)
 
 
 def test_powerdown_current(powerdown):
-    print("0.2 uA for PD and 0.1 uA for each unit of code 1111, then code 0000")
-    assert powerdown["idd_pd_ua"] == [pytest.approx(0.2 + 0.1 * 15, abs=1e-4), pytest.approx(0.2, abs=1e-4)]
-    assert powerdown["out_pd_v"] == [pytest.approx(0.3, abs=1e-6)] * 2
+    print("0.2 uA for PD, 0.1 uA for each unit of code 1111, then code 0000, and 0.05 uA more in low gain")
+    high = [pytest.approx(0.2 + 0.1 * 15, abs=1e-4), pytest.approx(0.2, abs=1e-4)]
+    low = [pytest.approx(0.25 + 0.1 * 15, abs=1e-4), pytest.approx(0.25, abs=1e-4)]
+    assert powerdown["idd_pd_ua"] == high + low
+    assert powerdown["out_pd_v"] == [pytest.approx(0.3, abs=1e-6)] * 4
 
 
 def test_powerdown_reference_pin(powerdown):
-    print("0.3 uA into the reference pin at both codes")
-    assert powerdown["iref_pd_ua"] == [pytest.approx(0.3, abs=1e-4)] * 2
+    print("0.3 uA into the reference pin at both codes and in both modes")
+    assert powerdown["iref_pd_ua"] == [pytest.approx(0.3, abs=1e-4)] * 4
 
 
 # bias bench

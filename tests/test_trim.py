@@ -73,6 +73,22 @@ def test_read_code():
     assert trim.read_code(ROOT / "benches" / "bank_code.inc") in range(16)
 
 
+def test_read_codes():
+    print("committed code of each band")
+    assert trim.read_codes(CASES / "good_bands.inc") == {"868": 10, "783": 13, "915": 3}
+    codes = trim.read_codes(ROOT / "benches" / "bank_code.inc")
+    assert sorted(codes) == ["783", "868", "915"]
+    assert codes["783"] > codes["868"] > codes["915"]
+
+
+def test_read_codes_needs_every_band():
+    print("bank include with the 868.3 MHz band alone")
+    with pytest.raises(Failure, match="does not set code3_783"):
+        trim.read_codes(CASES / "good.inc")
+    with pytest.raises(Failure, match="no code bit"):
+        trim.read_codes(CASES / "stray_band.inc")
+
+
 @pytest.mark.parametrize("case, words", [
     ("garbled_value.inc", "not 0 or 1"),
     ("missing_bit.inc", "does not set code1"),
@@ -86,12 +102,13 @@ def test_read_code_fails(case, words):
         trim.read_code(CASES / case)
 
 
-def test_write_code(tmp_path):
+def test_write_codes(tmp_path):
     print("rewrite and read back")
     path = tmp_path / "bank_code.inc"
-    for code in (6, 9):
-        trim.write_code(path, code)
-        assert trim.read_code(path) == code
+    for codes in ({"868": 6, "783": 12, "915": 2}, {"868": 9, "783": 14, "915": 4}):
+        trim.write_codes(path, codes)
+        assert trim.read_codes(path) == codes
+        assert trim.read_code(path) == codes["868"]
     assert path.read_text().splitlines()[0] == trim.TITLE
 
 
@@ -100,7 +117,11 @@ def test_control_lines():
     lines = trim.control_lines(["meas ac gain_db find gain at=868.3meg"])
     assert lines.count("reset") == 16
     assert lines.count("meas ac gain_db find gain at=868.3meg") == 16
-    fifth = lines[5 * 6:5 * 6 + 4]
+    assert lines.count("ac lin 3 7.82e+08 7.84e+08") == 16
+    assert lines.count("ac lin 3 9.14e+08 9.16e+08") == 16
+    assert lines.count("meas ac gain_783_db find gain at=7.83e+08") == 16
+    assert lines.count("meas ac gain_915_db find gain at=9.15e+08") == 16
+    fifth = lines[5 * 12:5 * 12 + 4]
     assert fifth == ["alterparam code3 = 0", "alterparam code2 = 1", "alterparam code1 = 0", "alterparam code0 = 1"]
 
 

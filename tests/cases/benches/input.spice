@@ -2,7 +2,7 @@
 
 .param gain=2 rinput=75 fin=855meg
 
-.subckt lna RFIN OUT IREF PD CODE3 CODE2 CODE1 CODE0 VDD VSS
+.subckt lna RFIN OUT IREF PD GAIN CODE3 CODE2 CODE1 CODE0 VDD VSS
 
 * Input: rinput across a 1 nH tank at fin
 rin RFIN 0 {rinput}

@@ -6,7 +6,7 @@
 * so that the damped ring is exactly 100 MHz, which puts a whole number of periods between
 * the early and late windows of the bench. Every ring is fed a current step, so it rises
 * from zero like a sine; a ring that starts at its crest breaks the scaling at the window edges.
-.subckt lna RFIN OUT IREF PD CODE3 CODE2 CODE1 CODE0 VDD VSS
+.subckt lna RFIN OUT IREF PD GAIN CODE3 CODE2 CODE1 CODE0 VDD VSS
 rin RFIN 0 50
 riref IREF 0 10k
 rpd PD 0 1meg

@@ -2,7 +2,7 @@
 
 .param f1=860meg f2=1400meg r1=1k r2=1m rsup=1.8 up=1
 
-.subckt lna RFIN OUT IREF PD CODE3 CODE2 CODE1 CODE0 VDD VSS
+.subckt lna RFIN OUT IREF PD GAIN CODE3 CODE2 CODE1 CODE0 VDD VSS
 rin RFIN 0 50
 
 * Drain: tanks of Q 100 at f1 and f2, fed from RFIN at 10 mS

@@ -2,7 +2,7 @@
 
 .param tau=0.3u im1=1.25m ileak=0.3u gain_early=3 gain_late=6
 
-.subckt lna RFIN OUT IREF PD CODE3 CODE2 CODE1 CODE0 VDD VSS
+.subckt lna RFIN OUT IREF PD GAIN CODE3 CODE2 CODE1 CODE0 VDD VSS
 
 * M1's current through the drain coil and the source choke
 * Once PD falls it follows 1 - exp(-t / tau), drawn from VDD.
