@@ -108,9 +108,9 @@ def s11_db(frequency, resistance, centre):
     return 20 * np.log10(abs((load - 50) / (load + 50)))
 
 
-def noise_figure_db(resistance, centre):
+def noise_figure_db(resistance, centre, frequency=TONE):
     """F from the output noise with and without the source's own noise at 290 K."""
-    bondwire, pad, _ = input_network(TONE, resistance, centre)
+    bondwire, pad, _ = input_network(frequency, resistance, centre)
     source = 50 + bondwire
 
     # Refer each resistor's noise to the generator
@@ -183,6 +183,94 @@ def test_noise_figure(noise):
     expected = [noise_figure_db(75, 855e6), noise_figure_db(300, 880e6)]
     assert expected[0] > expected[1] + 1
     assert noise["nf_db"] == [pytest.approx(value, abs=1e-3) for value in expected]
+
+
+# bands bench
+BANDS_NAMES = ["gain_783_db", "gain_783_band_db", "s11_783_db", "nf_783_db",
+               "gain_915_db", "gain_915_band_db", "s11_915_db", "nf_915_db"]
+
+
+@pytest.fixture(scope="module")
+def bands(kit):
+    return simulate(kit, "bands", "input", BANDS_NAMES, [{"gain": 3, "rinput": 60, "fin": "820meg"}])
+
+
+def test_bands(bands):
+    print("gain of 3, input tuned to 820 MHz, between the two bands")
+    for band, low, high, points in (("783", 779e6, 787e6, 81), ("915", 902e6, 928e6, 131)):
+        frequencies = np.linspace(low, high, points)
+        centre = (low + high) / 2
+        assert bands[f"gain_{band}_db"] == [pytest.approx(20 * math.log10(3), abs=1e-4)]
+        assert bands[f"gain_{band}_band_db"] == [pytest.approx(20 * math.log10(3), abs=1e-4)]
+        assert bands[f"s11_{band}_db"] == [pytest.approx(s11_db(frequencies, 60, 820e6).max(), abs=0.02)]
+        assert bands[f"nf_{band}_db"] == [pytest.approx(noise_figure_db(60, 820e6, centre), abs=1e-3)]
+
+
+# low_gain bench
+LOW_GAIN_NAMES = ["gain_high_db", "idd_low_ma", "gain_low_db", "s11_low_db", "step_db", "nf_low_db"]
+# The bench leaves gain_high at 0, so each pass sets it back.
+LOW_GAIN_PASSES = [{"gain_high": 1, "ghigh": 8, "glow": 2, "rshunt": 150},
+                   {"gain_high": 1, "ghigh": 10, "glow": 1, "rshunt": 60}]
+
+
+@pytest.fixture(scope="module")
+def low_gain(kit):
+    return simulate(kit, "low_gain", "modes", LOW_GAIN_NAMES, LOW_GAIN_PASSES)
+
+
+def test_low_gain_step(low_gain):
+    print("gains of 8 and 2, then 10 and 1, each less 3 dB for each pole at the tone")
+    poles = 20 * math.log10(2)
+    assert low_gain["gain_high_db"] == [pytest.approx(20 * math.log10(gain) - poles, abs=0.02) for gain in (8, 10)]
+    assert low_gain["gain_low_db"] == [pytest.approx(20 * math.log10(gain) - poles, abs=0.02) for gain in (2, 1)]
+    assert low_gain["step_db"] == [pytest.approx(20 * math.log10(ratio), abs=1e-3) for ratio in (4, 10)]
+
+
+def test_low_gain_match_and_noise(low_gain):
+    print("the input shunt of 150 ohm, then 60 ohm, beside 75 ohm in low gain")
+    band = np.linspace(863e6, 870e6, 141)
+    for index, shunt in enumerate((150, 60)):
+        resistance = parallel(75, shunt)
+        assert low_gain["s11_low_db"][index] == pytest.approx(s11_db(band, resistance, 868.3e6).max(), abs=0.02)
+        assert low_gain["nf_low_db"][index] == pytest.approx(noise_figure_db(resistance, 868.3e6), abs=1e-3)
+
+
+def test_low_gain_supply_current(low_gain):
+    print("1 mA in M1, 0.4 % more in low gain")
+    assert low_gain["idd_low_ma"] == [pytest.approx(1.004, abs=1e-4)] * 2
+
+
+# gain_switch bench
+SWITCH_NAMES = ["gain_low_switch_db", "gain_high_switch_db", "gain_settle_db", "m1_idle_ma", "m1_switch_pct"]
+SWITCH_PASSES = [{"tau": 0.1e-6, "shift": 0.004}, {"tau": 0.02e-6, "shift": -0.02}]
+
+
+@pytest.fixture(scope="module")
+def gain_switch(kit):
+    return simulate(kit, "gain_switch", "modes", SWITCH_NAMES, SWITCH_PASSES)
+
+
+def test_gain_switch_settle(gain_switch):
+    print("tone gain reaching 2 and then 8 with time constants of 0.1 us and 0.02 us")
+
+    # Average the exponential over the 87 cycles read 0.5 us after each edge
+    def settle_db(tau):
+        span = 87 / TONE
+        tail = tau * (math.exp(-0.5e-6 / tau) - math.exp(-(0.5e-6 + span) / tau)) / span
+        return max(abs(20 * math.log10((2 + 6 * tail) / 2)), abs(20 * math.log10((8 - 6 * tail) / 8)))
+
+    expected = [settle_db(0.1e-6), settle_db(0.02e-6)]
+    assert expected[0] == pytest.approx(0.110, abs=0.002) and expected[1] < 1e-6
+    assert gain_switch["gain_settle_db"] == [pytest.approx(value, abs=0.002) for value in expected]
+    poles = 20 * math.log10(2)
+    assert gain_switch["gain_low_switch_db"] == [pytest.approx(20 * math.log10(2) - poles, abs=0.02)] * 2
+    assert gain_switch["gain_high_switch_db"] == [pytest.approx(20 * math.log10(8) - poles, abs=0.02)] * 2
+
+
+def test_gain_switch_current(gain_switch):
+    print("M1 0.4 % high, then 2 % low, in low gain")
+    assert gain_switch["m1_idle_ma"] == [pytest.approx(1.0, abs=1e-4)] * 2
+    assert gain_switch["m1_switch_pct"] == [pytest.approx(0.4, abs=0.01), pytest.approx(2.0, abs=0.01)]
 
 
 # function bench

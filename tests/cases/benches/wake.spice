@@ -19,8 +19,8 @@ gleak VDD VSS PD 0 {ileak / vdd}
 * Tone path: gain steps from gain_early to gain_late at 4 us, then two poles at the tone
 * Keep the second pole. With one pole, v(out) still follows RFIN at 35 GHz and the mixer
 * load then rings against the ground bondwire until the run oscillates.
-vgain GAIN 0 pwl(0 {gain_early} 4u {gain_early} 4.001u {gain_late})
-bmix MIX 0 v = v(RFIN) * v(GAIN)
+vstep STEP 0 pwl(0 {gain_early} 4u {gain_early} 4.001u {gain_late})
+bmix MIX 0 v = v(RFIN) * v(STEP)
 rpole1 MIX POLE1 1k
 cpole1 POLE1 0 {1 / (6.283185307 * 868.3meg * 1k)}
 ebuffer BUFFER 0 POLE1 0 1
