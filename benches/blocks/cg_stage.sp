@@ -6,9 +6,11 @@ iref 0 vcas 20u
 xmrc vcas vcas vbias 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmr vbias vbias 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* Stage, enabled
-xstage rfin drain vbias vcas pd 0 cg_stage
+* Stage, enabled and in high gain, its inverter fed from the supply
+xstage rfin drain vbias vcas pd gain supply 0 cg_stage
 vpd pd 0 0
+vgain gain_drive 0 1.8
+rgain gain_drive gain 1k
 
 * Input choke at a Q of 8
 lchoke rfin 0 40n
