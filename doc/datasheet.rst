@@ -21,6 +21,14 @@ Each figure on this page names its source and the run that made it:
    * - Run
      - Command
      - Netlists
+   * - S7
+     - ``signoff run signoff/lna.toml`` and ``signoff run signoff/LEAF.toml``
+       for each leaf, with the low-gain shunts drawn in cg_stage and the bank
+       codes chosen again on the extracted leaves
+     - extracted, as in S5, with the sense servo of S6
+   * - S6
+     - the same command with the sense servo, before the gain modes and bands
+     - extracted, as in S5
    * - S5
      - ``signoff run signoff/lna.toml`` and ``signoff run signoff/LEAF.toml``
        for each leaf
@@ -69,6 +77,11 @@ Ports
    * - PD
      - in
      - power-down, active high, 1.8 V CMOS
+   * - GAIN
+     - in
+     - gain mode, 1.8 V CMOS: high for high gain, low for low gain (see Modes).
+       Keep it driven, since a floating or mid-level GAIN draws current
+       through the mode inverter.
    * - CODE3..CODE0
      - in
      - tuning bank code, binary, CODE3 is the MSB
@@ -94,7 +107,7 @@ Operating conditions
    * - Reference current into IREF
      - 20 uA. The pin sits at 1.15 to 1.47 V (bias bench, extracted, run S5),
        so the reference needs 0.13 V of compliance at 1.6 V.
-   * - PD and CODE3..CODE0
+   * - PD, GAIN and CODE3..CODE0
      - 1.8 V CMOS levels, whatever the supply
    * - Source and package
      - 50 ohm, 1.5 nH and 0.5 ohm bondwire, 0.5 pF pad with 10 ohm
@@ -105,7 +118,8 @@ Operating conditions
    * - Drain and source coils
      - 20 nH and 40 nH on-chip spirals outside the drawn core (see Coils)
    * - Bank code
-     - 0110, chosen once at tt (see below)
+     - 0101 for 863 to 870 MHz, chosen once at tt (see Modes for the other
+       bands)
 
 Every bench feeds IREF from a PMOS mirror (pfet_01v8, 160 um by 2 um) on a
 supply of its own at the corner's voltage, so the pin sees a real source's
@@ -380,7 +394,7 @@ four corners, on its extracted netlist.
    * - cg_stage
      - Re(Zin) at 868.3 MHz
      - 26 to 96 ohm
-     - 43.2 ohm, ss_cold
+     - 43.5 ohm, ss_cold (run S7)
    * - bias_mirror
      - M1 current from a stand-in stage
      - 0.9 to 1.1 mA
@@ -512,18 +526,23 @@ at 880 MHz at tt with code 0110, moves to about 835 MHz at ss_cold and ss_hot
 and to about 931 MHz at ff_hot (tank bench, run S5). At ss_cold the cold coils'
 Q of 9.6 makes up for the detuning; at 85 C their Q of 6.7 adds to it. The
 input match does not depend on the tank and stays under -21 dB across the band
-(``doc/plots/response.py``, plots run).
+(``doc/plots/response.py``, plots run). With the low-gain shunts drawn and code
+0101 (run S7), the gain is 22.85 dB at tt and 18.24 dB at its worst, ss_hot,
+and the drain peak sits 0.08 % from 868.3 MHz at tt, 4.76 % off at ss_cold and
+5.49 % off at ff_hot.
 
 Choosing the bank code
 ----------------------
 
 The bank code is chosen once, at tt, and held at every corner. The trim bench
 (``signoff sim signoff/lna.toml trim --corner tt``) sweeps the 16 codes on the
-extracted leaves and prints the code of highest gain at 868.3 MHz. Commit that
-code in benches/bank_code.inc, which every bench reads. The rows trim_code and
-trim_loss check that the code keeps trim range at both ends and that the
-committed code is the bench's choice. The bench picks 0110 on the extracted
-leaves with the 20 nH drain coil (run S5). With the 15 nH coil it picked 0101
+extracted leaves and prints the code of highest gain at 868.3, 783 and 915 MHz.
+Commit those codes in benches/bank_code.inc, which every bench reads. The rows
+trim_code and trim_loss check that the 868.3 MHz code keeps trim range at both
+ends and that each committed code is the bench's choice. The bench picks 0101
+at 868.3 MHz on the extracted leaves with the low-gain shunts drawn (run S7),
+where the off drain shunt adds about one LSB to the tank; it picked 0110 before
+them (runs S5 and S6). With the 15 nH coil it picked 0101
 on the extracted leaves (run S4) and 0111 on the schematic (run S2), because
 Magic counts some capacitance twice inside each MIM (see Layout and
 extraction).
@@ -535,6 +554,137 @@ bank_logic bench of signoff/tune_bank.toml steps all 16 codes through 1.8 V
 drivers and 1 kohm, and counts the middle nodes more than 0.1 V off their level.
 The IP holds no synthesised logic, so no gate-level bench, reset test or
 digital flow applies.
+
+Modes
+-----
+
+The same tank and input serve the three sub-GHz IEEE 802.15.4 bands, and the
+GAIN pin selects one of two gains. Set the band with CODE3..CODE0 and the gain
+with GAIN, both 1.8 V CMOS levels. Every figure below is from run S7 on the
+extracted leaves.
+
+.. list-table:: Bands, high gain
+   :header-rows: 1
+
+   * - Band
+     - Code
+     - Corner
+     - Gain at the centre
+     - Lowest gain in the band
+     - Worst S11 in the band
+     - NF at the centre
+   * - 779 to 787 MHz
+     - 1011
+     - tt / ss_cold / ss_hot / ff_hot
+     - 21.25 / 20.85 / 16.79 / 17.66 dB
+     - 21.19 / 20.53 / 16.59 / 17.42 dB
+     - -25.8 / -22.8 / -28.6 / -22.9 dB
+     - 4.30 / 3.62 / 5.86 / 5.39 dB
+   * - 863 to 870 MHz
+     - 0101
+     - tt / ss_cold / ss_hot / ff_hot
+     - 22.85 / 22.20 / 18.24 / 19.40 dB
+     - (the gain row reads 868.3 MHz)
+     - -30.6 / -23.3 / -31.8 / -24.6 dB
+     - 4.13 / 3.48 / 5.61 / 5.12 dB
+   * - 902 to 928 MHz
+     - 0010
+     - tt / ss_cold / ss_hot / ff_hot
+     - 23.71 / 23.54 / 19.45 / 20.03 dB
+     - 23.37 / 22.52 / 18.76 / 19.24 dB
+     - -31.3 / -23.0 / -31.0 / -25.3 dB
+     - 4.06 / 3.41 / 5.47 / 5.02 dB
+
+Each code is chosen once at tt by the trim bench, at the band's centre (783,
+868.3 and 915 MHz), and held at every corner. The codes are in
+benches/bank_code.inc, one parameter set per band, and the band bench
+(benches/bands.sp) sets the 783 and 915 MHz codes in turn from there. The
+limits of the band rows are those of the locked rows: a gain of at least 10 dB
+at the centre and across the band, S11 of -10 dB or better across the band and
+NF of 6 dB or less at the centre.
+
+Hold GAIN low for low gain. An inverter in cg_stage then turns on two NMOS
+switches, each behind a MIM capacitor and a resistor: about 82 ohm (R_Q, four
+res_high_po_5p73 in parallel) across the drain tank through 3.6 pF (C_Q), and
+about 60 ohm (R_I) across RFIN through 7.2 pF (C_I). No branch carries DC, so
+M1, M1C and their bias are the same in both modes, and PD turns everything off
+in both. The drain shunt lowers the gain. The input shunt lowers the swing
+across M1's gate and source, which sets the low-gain IIP3, and keeps S11 under
+-10 dB. A 260 kohm bleed holds each switch's drain at VSS while it is off, and
+125 kohm in each gate line slows the switch edge to about 10 ns.
+
+.. list-table:: Gain modes at 868.3 MHz
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Gain, high gain
+     - >= 10 dB
+     - 22.85 dB
+     - 22.20 dB
+     - 18.24 dB
+     - 19.40 dB
+   * - Gain, low gain
+     -
+     - 5.16 dB
+     - 6.32 dB
+     - 4.53 dB
+     - 3.95 dB
+   * - Step
+     - >= 12 dB
+     - 17.69 dB
+     - 15.87 dB
+     - 13.71 dB
+     - 15.45 dB
+   * - S11 from 863 to 870 MHz, low gain
+     - <= -10 dB
+     - -12.1 dB
+     - -11.6 dB
+     - -14.5 dB
+     - -13.4 dB
+   * - NF, low gain
+     - <= 15 dB
+     - 11.76 dB
+     - 10.15 dB
+     - 13.09 dB
+     - 13.38 dB
+   * - IIP3, low gain
+     - >= 0 dBm
+     - 5.85 dBm
+     - 4.32 dBm
+     - 5.20 dBm
+     - not run
+   * - Gain change from -40 to -10 dBm, low gain
+     - <= 1 dB
+     - +0.40 dB
+     - +0.39 dB
+     - +0.44 dB
+     - +0.27 dB
+   * - Supply current, low gain
+     - <= 3.2 mA
+     - 1.652 mA
+     - 1.562 mA
+     - 1.601 mA
+     - 1.730 mA
+   * - VDD current in power-down, both modes, codes 1111 and 0000
+     - <= 1 uA
+     - 0.0005 uA
+     - 0.0002 uA
+     - 0.0020 uA
+     - 0.030 uA
+
+The gain change is an expansion at every corner: the tone's gain at -10 dBm
+is above its gain at -40 dBm. The high-gain IIP3, compression and supply
+current are in the Results table.
+GAIN can be switched while a signal is present. With a -40 dBm tone on and
+GAIN falling and then rising, M1's current, averaged over 10 cycles and read in
+the drain coil, stays within 0.66 % of its idle value at tt and 0.39 % at
+ss_cold, and the tone's gain 0.5 us after each edge is within 0.0006 dB of its
+value 1.3 us after it (gain_switch bench, run S7).
 
 Power-down and wake-up
 ----------------------
@@ -877,7 +1027,7 @@ gain and NF at tt to the last printed digit. Note that Magic extracts about
 84 aF per um2 between the top plate's metal 4 and the metal 3 inside every MIM,
 on top of the device (4.4 % of a 20 um unit, about 35 fF on the 20.4 um C_FIX);
 the extracted tank therefore carries some capacitance that silicon would not,
-and the code chosen on the extracted leaves (0110) may sit one step low.
+and the code chosen on the extracted leaves (0101) may sit one step low.
 
 .. image:: plots/layout.png
 
@@ -949,6 +1099,10 @@ to a copy. Every one of them is caught in run S5.
      - the via stack that joins R_C to C_C and M1C's gate placed at R_C's
        VCAS end in the layout
      - LVS
+   * - shunt_gate_polarity (signoff/lna.toml)
+     - both shunt switches' gate lines fed from GAIN in place of G_LO, in the
+       schematic and the layout
+     - gain_step, which turns negative
    * - lsb_bias_on_code (signoff/tune_bank.toml)
      - R_B0 fed from CODE0 in place of its complement, in the schematic and
        the layout
@@ -1176,3 +1330,14 @@ What was not run
   sizing rule alone.
 - The servo's offset under mismatch as a figure of its own: only the yield
   row, on gain and S11, runs with mismatch.
+- The low-gain IIP3 at ff_hot, and at any tone level but -35 dBm: the
+  specification asks it at the typical and slow corners.
+- Device voltages in low gain: the device_voltage row runs in high gain at
+  -20 dBm. In low gain an on shunt switch holds its gate at VDD while its drain
+  swings a few tens of millivolts below VSS, which the design review puts near
+  2.0 V at ff_hot.
+- A supply ramp with GAIN high: every bench starts from an operating point, so
+  the charge of C_Q and C_I at power-up rests on the bleed resistors alone.
+- The steering cascode that the architecture draws: it was built on the
+  schematic only and replaced by the shunts (design notes).
+- The noise model in low gain: it covers high gain only.

@@ -541,3 +541,118 @@ always flows), the filter's values, and the noise reaching RFIN (about
 0.01 dB). It did not check the servo against the replica loop during a burst,
 the power-down current or the ESD stand-in, which lay outside the documents it
 was given.
+
+Review of the gain step
+-----------------------
+
+The architecture draws the low-gain mode as a steering cascode. That was built
+first on the schematic and failed the low-gain NF row (see the design notes),
+so the stage now makes the step with two switched shunts, each a MIM capacitor,
+a resistor and an NMOS switch to VSS: about 82 ohm across the drain tank and
+about 60 ohm across the input, both AC only. The change, its sizes and its
+schematic figures were given with the specification and the architecture to a
+reviewer who had no part in it, before it was drawn. The reviewer worked the
+cases by hand, with a lumped model and with small ngspice decks of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and what it showed
+   * - G1
+     - The off branches load DRAIN with about 60 to 70 fF (the off switch's
+       drain, the MIM's bottom plate and the resistors), about one bank LSB,
+       which the schematic figures left out.
+     - medium
+     - The bank codes of all three bands are chosen again on the extracted
+       leaves: the 868.3 MHz code moved from 0110 to 0101, the 915 MHz code
+       from 0011 to 0010, and the 783 MHz code stayed at 1011.
+     - trim bench in run S7: trim_loss 0 dB in each band; gain 18.24 dB and
+       NF 5.61 dB at worst (ss_hot), against 18.82 and 5.55 dB in run S6.
+   * - G2
+     - At L 0.5 um about 70 % of a res_high_po_5p73 is its end resistance,
+       which moves about 32 % over the kit's corners, and the step lost its
+       margin with it.
+     - high
+     - R_Q and R_I are four resistors each, 4.5 and 3 um long, in parallel,
+       and R_Q is sized for about 14 dB at ss_hot.
+     - row gain_step: 13.71 dB at worst (ss_hot), 17.69 dB at tt, run S7.
+       The step is asked at 868.3 MHz only; the other bands run in high gain.
+   * - G3
+     - The shunt's middle nodes float while the switch is off, so after
+       power-up C_Q holds Z_Q near VDD, which overstresses the switch and
+       kicks DRAIN at the first switch to low gain.
+     - high
+     - A 260 kohm bleed from Z_Q and from Z_I to VSS.
+     - design only: the benches start from an operating point, so no bench
+       runs a supply ramp with GAIN high; the row gain_switch_current covers
+       the switch with the bleed in place (0.66 % at tt, run S7).
+   * - G4
+     - The input shunt's IIP3 margin at ss_cold rests on an interpolated
+       sizing and on one resistor that moves 32 %.
+     - medium
+     - The final sizing is run whole on the extracted leaves, with the
+       low-spread resistors of G2.
+     - row low_gain_iip3: 4.32 dBm at ss_cold, 5.85 dBm at tt; row
+       low_gain_s11: -11.56 dB at ss_cold; run S7.
+   * - G5
+     - The on branch's IM3 grows about 1 dB per dB of tone, so the IIP3 from
+       -35 dBm tones may not hold at higher levels.
+     - low
+     - The longer resistors of G2 cut the end-resistance share.
+     - row low_gain_compression: the tone gain moves at most 0.48 dB from
+       -40 to -10 dBm (ss_hot, run S7). A second IIP3 level was not run.
+   * - G6
+     - A fast G_LO edge kicks RFIN, so M1's current moves by 13.7 % for under
+       1 ns, and the 1 % row then depends on how the bench filters it.
+     - medium
+     - R_GQ and R_GI of 125 kohm slow each switch's gate to about 10 ns, on
+       separate lines.
+     - row gain_switch_current: 0.66 % at tt and 0.39 % at ss_cold, read in
+       the drain coil over 10 cycles, which also carries the switch's
+       charge; run S7.
+   * - G7
+     - The inverter's pfet of L 0.15 um leaks 0.71 uA at ff_hot with GAIN at
+       1.8 V and VDD at 1.98 V.
+     - high
+     - M_GP is 2/0.5 um. The datasheet asks you to keep GAIN driven.
+     - row power_down_current_bank, now run in both modes: 0.030 uA at
+       worst (ff_hot), run S7.
+   * - G8
+     - In low gain the on switch's gate sits at VDD while its drain swings
+       below VSS, which may take gate-drain past 1.98 V at ff_hot.
+     - low
+     - none in the circuit.
+     - not in a row: the device_voltage row runs in high gain at -20 dBm.
+       Listed under What was not run in the datasheet.
+   * - G9
+     - The MIMs' bottom plates add 22 to 33 fF each, so the plates must face
+       away from DRAIN and RFIN, with nothing routed under them.
+     - medium
+     - Top plates on DRAIN and RFIN, bottom plates on Y_Q and Y_I, and no
+       layer under either MIM; C_I stands 8 um off the other arrays.
+     - the drawn cg_stage: DRC and LVS clean (signoff/cg_stage.toml, run S7
+       leaf); DRAIN's wiring grew from 35.4 to 38.4 fF in the extraction.
+   * - G10
+     - C_I carries a pad zap onto M_SI's drain, and the inverter is a PNPN
+       path near the RF pad.
+     - medium
+     - R_I stands between C_I and M_SI, M_SI has a tap ring of its own, and
+       the inverter sits in the far corner inside its own ring.
+     - layout only; no ESD or latch-up simulation was run.
+   * - G11
+     - The band edges in low gain.
+     - low
+     - none needed: the input Q is low in low gain.
+     - the low-gain rows run at 868.3 MHz only, as the specification asks.
+   * - G12
+     - The architecture still draws a steering cascode, and low gain now
+       moves the input match.
+     - low
+     - The README, the datasheet and these notes describe the shunts. The
+       noise model covers high gain only.
+     - not a bench item.

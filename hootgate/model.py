@@ -19,7 +19,7 @@ NOISE = f"lin 3 {FREQUENCY - 0.1e6:.0f} {FREQUENCY + 0.1e6:.0f} 1"
 
 # Bias pieces of the bench that every block needs
 REFERENCE = ("vrefsupply", "iref_set", "xref_d", "xref_m", "viref", "rpd")
-DRIVERS = ("vcode3", "vcode2", "vcode1", "vcode0", "rcode3", "rcode2", "rcode1", "rcode0")
+DRIVERS = ("vgain", "rgain", "vcode3", "vcode2", "vcode1", "vcode0", "rcode3", "rcode2", "rcode1", "rcode0")
 PAD = ("rsrc", "lbond", "rbond", "rpad", "cpad")
 SUPPLY = ("lvdd", "rvdd", "lvss")
 MIXER = ("xmixer", "xcmix")
@@ -70,6 +70,8 @@ class Design:
         self.root = Path(root)
         self.top, self.includes = elements(self.root / TOP)
         self.package, _ = elements(self.root / PACKAGE)
+        self.parameters = [line for line in netlist.logical_lines((self.root / PACKAGE).read_text(errors="replace"))
+                           if line.split()[0].lower() == ".param"]
         for name in ("xstage", "xesd", "xbias", "xbank", "xfollow", "xls", "xld"):
             if name not in self.top:
                 raise Failure(f"{TOP} has no instance {name}")
@@ -91,10 +93,10 @@ class Design:
         return [rename(self.package[name], {"vssi": ground}) for name in names]
 
     def common(self, ground="0"):
-        """Coil model, bank code, reference and drivers."""
+        """Coil model, bank code, the package's parameters (GAIN high), reference and drivers."""
         lines = [f'.include "{path}"' for path in self.includes]
         lines.append(f'.include "{(self.root / CODE).resolve()}"')
-        lines += ["vpd pd_drive 0 0"] + self.bench(REFERENCE + DRIVERS, ground)
+        lines += self.parameters + ["vpd pd_drive 0 0"] + self.bench(REFERENCE + DRIVERS, ground)
         return lines
 
     def pad(self):

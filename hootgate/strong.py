@@ -21,12 +21,13 @@ PROBES = ("out", "rfin", "vddi", "vssi")
 
 
 # Runs: label, tone EMF, every bank bit set to 0 or 1 (None for the committed code), GAIN high
+# The runs at the bank's ends come last, since alterparam leaves the bits set for the runs after.
 RUNS = (("-40 dBm, committed code", SMALL_EMF, None, 1),
         ("-20 dBm, committed code", LARGE_EMF, None, 1),
-        ("-20 dBm, code 0000", LARGE_EMF, 0, 1),
-        ("-20 dBm, code 1111", LARGE_EMF, 1, 1),
         ("-40 dBm, low gain", SMALL_EMF, None, 0),
-        ("-10 dBm, low gain", LOW_GAIN_EMF, None, 0))
+        ("-10 dBm, low gain", LOW_GAIN_EMF, None, 0),
+        ("-20 dBm, code 0000", LARGE_EMF, 0, 1),
+        ("-20 dBm, code 1111", LARGE_EMF, 1, 1))
 
 
 def tone_gain_db(time, output, source, tone=TONE, start=START, cycles=CYCLES):
@@ -123,9 +124,9 @@ def main(argv=None):
     print(f"gain_small_db = {gains[0]:.4f}")
     print(f"gain_large_db = {gains[1]:.4f}")
     print(f"compression_db = {gains[0] - gains[1]:.4f}")
-    print(f"gain_low_small_db = {gains[4]:.4f}")
-    print(f"gain_low_large_db = {gains[5]:.4f}")
-    print(f"low_gain_change_db = {abs(gains[5] - gains[4]):.4f}")
+    print(f"gain_low_small_db = {gains[2]:.4f}")
+    print(f"gain_low_large_db = {gains[3]:.4f}")
+    print(f"low_gain_change_db = {abs(gains[3] - gains[2]):.4f}")
     print(f"device_v_max = {max(stress[0] for stress, _ in stresses):.4f}")
     print(f"junction_v_max = {max(junction[0] for _, junction in stresses):.4f}")
     print(f"supply_v_max = {max(supplies):.4f}")

@@ -18,77 +18,100 @@ network (Stücke et al., "LNA for Low-Power, Low Data Rate PAN Applications", Se
  IREF ----------> [ bias_mirror ] -----+--+--> cg_stage
                          +---------VB_SF---------> follower sink
  PD -------------> every branch off
+ GAIN -----------> cg_stage: low switches 82 ohm across the tank and 60 ohm across RFIN, AC only
 ```
 
 ## Results
 
-Two runs give the figures below. Run S6 is `signoff run signoff/lna.toml` with all five leaves
+Two runs give the figures below. Run S7 is `signoff run signoff/lna.toml` with all five leaves
 drawn (the ESD diodes esd_rf included), so that every bench simulates their extracted netlists
 (Magic, capacitance only, with the parallel fingers of each device merged by `make extract`), with
-both coils carrying their DC resistance, the sense servo drawn in bias_mirror and R_G at about
-0.4 kohm, and the model bench evaluates the Python noise model from block simulations of those
-netlists. Run S5 is the same command before the servo, with SENSE joined straight to the
-replica's sources and R_G at 3.5 kohm. Both leave their tables in build/signoff/lna/spec/.
-Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, res and cap high), ss_hot (1.6 V, 85 C, res
-and cap high) and ff_hot (1.98 V, 85 C, res and cap low). The bank code is chosen once at tt by the
-trim bench: 0110 on the extracted leaves in both runs. doc/datasheet.rst gives every row with its
-source and run, the coils that the design needs, the ESD sizing, the noise budget term by term,
-the strong-input figures and the plots.
+both coils carrying their DC resistance, the sense servo drawn in bias_mirror, and the low-gain
+shunts and their inverter drawn in cg_stage; the model bench evaluates the Python noise model from
+block simulations of those netlists. Run S6 is the same command before the gain modes and the
+bands. Both leave their tables in build/signoff/lna/spec/. Corners are tt (1.8 V, 27 C), ss_cold
+(1.6 V, -20 C, res and cap high), ss_hot (1.6 V, 85 C, res and cap high) and ff_hot (1.98 V,
+85 C, res and cap low). The bank codes are chosen once at tt by the trim bench on the extracted
+leaves: 0101 for 863 to 870 MHz in run S7 (0110 in run S6, before the off drain shunt added about
+one LSB to the tank), 1011 for 779 to 787 MHz and 0010 for 902 to 928 MHz. doc/datasheet.rst
+gives every row with its source and run, the coils that the design needs, the ESD sizing, the
+noise budget term by term, the strong-input figures, the modes and the plots.
 
-| Row | Limit | Extracted, tt (S6) | Extracted, worst (S6) | Where | Extracted, worst (S5) | Status |
+| Row | Limit | Extracted, tt (S7) | Extracted, worst (S7) | Where | Extracted, worst (S6) | Status |
 |---|---|---|---|---|---|---|
-| Gain, input pin to mixer gate | >= 10 dB | 22.95 dB | 18.82 dB | ff_hot | 18.84 dB | met |
-| S11, 863 to 870 MHz | <= -10 dB | -25.8 dB | -22.9 dB | ff_hot | -21.4 dB | met |
-| NF with pad, bondwire and coil losses | <= 6 dB | 4.12 dB | 5.55 dB | ss_hot | 5.83 dB | met |
-| IIP3, two-tone transient | >= -15 dBm | -4.20 dBm | -6.59 dBm | ss_cold | -5.75 dBm | met |
-| Supply current | <= 3.2 mA | 1.653 mA | | tt only | 1.643 mA | met |
+| Gain, input pin to mixer gate | >= 10 dB | 22.85 dB | 18.24 dB | ss_hot | 18.82 dB | met |
+| S11, 863 to 870 MHz | <= -10 dB | -30.6 dB | -23.3 dB | ss_cold | -22.9 dB | met |
+| NF with pad, bondwire and coil losses | <= 6 dB | 4.13 dB | 5.61 dB | ss_hot | 5.55 dB | met |
+| IIP3, two-tone transient | >= -15 dBm | -4.61 dBm | -5.81 dBm | ss_cold | -6.59 dBm | met |
+| Supply current | <= 3.2 mA | 1.653 mA | | tt only | 1.653 mA | met |
 | Yield of gain and S11, 1.6 V, 85 C | >= 0.95 | 1.00 (200 of 200) | | | 1.00 (200 of 200) | met |
-| Noise model against transistors, NF error | <= 0.5 dB | 0.23 dB | 0.35 dB | ss_hot | 0.19 dB | met |
-| Tone gain after PD release, tt | >= 10 dB | 22.97 dB | | tt only | 22.98 dB | met |
-| Tone gain after PD release | >= 10 dB | 22.97 dB | 18.83 dB | ss_hot | 18.83 dB | met |
-| Ringing decay after four kicks, three codes | >= 40 dB | 65.0 dB | 63.3 dB | ss_hot | 69.0 dB | met |
-| NF, stretch | <= 4.5 dB | 4.12 dB | | tt only | 4.42 dB | met |
-| Gain, stretch | >= 16 dB | 22.95 dB | | tt only | 22.96 dB | met |
+| Noise model against transistors, NF error | <= 0.5 dB | 0.24 dB | 0.36 dB | ss_hot | 0.35 dB | met |
+| Tone gain after PD release, tt | >= 10 dB | 22.86 dB | | tt only | 22.97 dB | met |
+| Tone gain after PD release | >= 10 dB | 22.86 dB | 18.22 dB | ss_hot | 18.83 dB | met |
+| Ringing decay after four kicks, three codes | >= 40 dB | 65.0 dB | 63.3 dB | ss_hot | 63.3 dB | met |
+| NF, stretch | <= 4.5 dB | 4.13 dB | | tt only | 4.12 dB | met |
+| Gain, stretch | >= 16 dB | 22.85 dB | | tt only | 22.95 dB | met |
 
 The project adds its own rows. Their limits are explained in doc/datasheet.rst. The burst rows use
 stand-in cards for the ESD diodes, fitted at each corner to the kit's cards, because the kit's
 cards stop ngspice's transient once forward-biased.
 
-| Project row | Limit | Extracted, tt (S6) | Extracted, worst (S6) | Where | Extracted, worst (S5) | Status |
+| Project row | Limit | Extracted, tt (S7) | Extracted, worst (S7) | Where | Extracted, worst (S6) | Status |
 |---|---|---|---|---|---|---|
-| VDD current in power-down, committed code | <= 1 uA | 0.002 uA | 0.031 uA | ff_hot | 0.026 uA | met |
-| VDD current in power-down, codes 1111 and 0000 | <= 1 uA | 0.0005 uA | 0.030 uA | ff_hot | 0.025 uA | met |
+| VDD current in power-down, committed code | <= 1 uA | 0.002 uA | 0.032 uA | ff_hot | 0.031 uA | met |
+| VDD current in power-down, codes 1111 and 0000, both gain modes | <= 1 uA | 0.0005 uA | 0.030 uA | ff_hot | 0.030 uA (high gain only) | met |
 | IREF pin current in power-down, PD at 1.8 V | <= 1 uA | under 0.001 pA | 2.9 pA | ff_hot | 2.9 pA | met |
-| Wake-up of M1's current to 1 %, source DC- and AC-coupled | <= 2 us | 0.69 us DC, 0.84 us AC | 0.99 us | ss_hot, AC-coupled | 1.52 us (DC-coupled only) | met |
-| Gain at 2 us against 3 us after PD | <= 0.1 dB | under 0.001 dB | 0.0005 dB | ss_cold | 0.0013 dB | met |
-| M1 current at 1.6 and 1.98 V, coils' DC resistance 0.8 to 1.2 times, source DC- and AC-coupled | 0.9 to 1.1 mA | 0.961 to 0.996 mA | 0.935 mA | ss_cold, 1.2 times, AC-coupled, 1.6 V | 0.938 mA | met |
-| Gain lost to the package supplies | <= 1 dB | 0.43 dB | 0.43 dB | tt | 0.43 dB | met |
+| Wake-up of M1's current to 1 %, source DC- and AC-coupled | <= 2 us | 0.71 us DC, 0.84 us AC | 1.00 us | ss_hot, AC-coupled | 0.99 us | met |
+| Gain at 2 us against 3 us after PD | <= 0.1 dB | under 0.001 dB | 0.0003 dB | ff_hot | 0.0005 dB | met |
+| M1 current at 1.6 and 1.98 V, coils' DC resistance 0.8 to 1.2 times, source DC- and AC-coupled | 0.9 to 1.1 mA | 0.961 to 0.996 mA | 0.935 mA | ss_cold, 1.2 times, AC-coupled, 1.6 V | 0.935 mA | met |
+| Gain lost to the package supplies | <= 1 dB | 0.34 dB | 0.40 dB | ff_hot | 0.43 dB | met |
 | Peaks of v(DRAIN), 0.3 to 2.5 GHz | exactly 1 | 1 | 1 | every corner | 1 | met |
-| Drain peak offset from 868.3 MHz | <= 2 % | 1.35 % | 7.22 % | ff_hot | 7.22 % | out of reach |
-| Gain at -40 dBm less gain at -20 dBm | <= 1 dB | 0.08 dB | 0.37 dB | ss_cold | 0.98 dB | met |
-| Largest thin-oxide device voltage, -20 dBm | <= 1.98 V | 1.806 V | 1.982 V | ff_hot | 1.982 V | out of reach |
-| NF with the gate resistance of M1, M1C, M_SF | <= 6 dB | 4.18 dB | 5.61 dB | ss_hot | 5.89 dB | met |
-| NF cost of the sense path against an ideal isolation | <= 0.1 dB | 0.026 dB | 0.031 dB | ff_hot | 0.33 dB (tt only) | met |
-| Load term F_load - 1 of the noise model | <= 0.6 | 0.249 | 0.406 | ff_hot | 0.443 | met |
+| Drain peak offset from 868.3 MHz | <= 2 % | 0.08 % | 5.49 % | ff_hot | 7.22 % | out of reach |
+| Gain at -40 dBm less gain at -20 dBm | <= 1 dB | 0.09 dB | 0.26 dB | ss_cold | 0.37 dB | met |
+| Largest thin-oxide device voltage, -20 dBm | <= 1.98 V | 1.806 V | 1.983 V | ff_hot | 1.982 V | out of reach |
+| NF with the gate resistance of M1, M1C, M_SF | <= 6 dB | 4.20 dB | 5.68 dB | ss_hot | 5.61 dB | met |
+| NF cost of the sense path against an ideal isolation | <= 0.1 dB | 0.026 dB | 0.031 dB | ff_hot | 0.031 dB | met |
+| Load term F_load - 1 of the noise model | <= 0.6 | 0.251 | 0.408 | ff_hot | 0.406 | met |
 | ESD stand-in current error | <= 2 % | 0.074 % | 0.245 % | ss_hot | 0.245 % | met |
 | ESD stand-in capacitance error at 868.3 MHz | <= 2 % | 0.236 % | 0.865 % | ff_hot | 0.865 % | met |
-| VCAS during a 1 us, 0 dBm burst, DC- and AC-coupled | <= 10 % | 5.0 % DC, 6.8 % AC | 8.6 % | ss_hot, AC-coupled | 65.9 % | met |
-| M1's current 0.5 us after the burst, DC- and AC-coupled | <= 1 % | 0.49 % DC, 0.17 % AC | 2.05 % | ss_hot, DC-coupled | 66.1 % | not met |
-| Best bank code at tt | 3 to 12 | 6 | | tt only | 6 | met |
-| Gain lost at the committed code | <= 0.5 dB | 0 dB | | tt only | 0 dB | met |
+| VCAS during a 1 us, 0 dBm burst, DC- and AC-coupled | <= 10 % | 5.7 % DC, 7.4 % AC | 8.8 % | ff_hot, DC-coupled | 8.6 % | met |
+| M1's current 0.5 us after the burst, DC- and AC-coupled | <= 1 % | 0.28 % DC, 0.54 % AC | 2.46 % | ss_hot, AC-coupled | 2.05 % | not met |
+| Best bank code at tt, 863 to 870 MHz | 3 to 12 | 5 | | tt only | 6 | met |
+| Gain lost at the committed code, each band | <= 0.5 dB | 0 dB | | tt only | 0 dB (one band) | met |
 | Bank middle nodes off their level, 16 codes (tune_bank) | 0 | 0 | 0 | every corner | 0 | met |
 
-The S5 figures of the burst, stand-in and sense-cost rows come from the burst and sense_cost
-benches run on the S5 netlists with `signoff sim`, one corner at a time, before the servo.
+The bands and the gain modes have project rows of their own, all met in run S7. The band rows
+hold the locked rows' limits; the low-gain limits are those of the architecture's Modes and views.
 
-The noise model reads 3.95 dB at tt against 4.18 dB from the transistors (with gate resistance),
-and 5.26 against 5.61 dB at ss_hot (run S6). The model's error grew from 0.19 to 0.35 dB with
-the servo in place; its cause was not analysed. Two rows stay open as out of reach, each with
+| Mode row | Limit | Extracted, tt (S7) | Extracted, worst (S7) | Where |
+|---|---|---|---|---|
+| Gain at 783 MHz, code 1011 | >= 10 dB | 21.25 dB | 16.79 dB | ss_hot |
+| Lowest gain, 779 to 787 MHz | >= 10 dB | 21.19 dB | 16.59 dB | ss_hot |
+| S11, 779 to 787 MHz | <= -10 dB | -25.8 dB | -22.8 dB | ss_cold |
+| NF at 783 MHz | <= 6 dB | 4.30 dB | 5.86 dB | ss_hot |
+| Gain at 915 MHz, code 0010 | >= 10 dB | 23.71 dB | 19.45 dB | ss_hot |
+| Lowest gain, 902 to 928 MHz | >= 10 dB | 23.37 dB | 18.76 dB | ss_hot |
+| S11, 902 to 928 MHz | <= -10 dB | -31.3 dB | -23.0 dB | ss_cold |
+| NF at 915 MHz | <= 6 dB | 4.06 dB | 5.47 dB | ss_hot |
+| Gain step, high gain less low gain, 868.3 MHz | >= 12 dB | 17.69 dB | 13.71 dB | ss_hot |
+| S11 in low gain, 863 to 870 MHz | <= -10 dB | -12.1 dB | -11.6 dB | ss_cold |
+| NF in low gain | <= 15 dB | 11.76 dB | 13.38 dB | ff_hot |
+| IIP3 in low gain, tt and slow corners | >= 0 dBm | 5.85 dBm | 4.32 dBm | ss_cold |
+| Low-gain tone gain change, -40 to -10 dBm | <= 1 dB | 0.40 dB | 0.44 dB | ss_hot |
+| Supply current in low gain | <= 3.2 mA | 1.652 mA | 1.730 mA | ff_hot |
+| M1's current through a GAIN toggle, tt and ss_cold | <= 1 % | 0.66 % | 0.66 % | tt |
+| Tone gain 0.5 us after a GAIN edge against 1.3 us | <= 0.1 dB | 0.0003 dB | 0.0006 dB | ss_cold |
+
+The noise model reads 3.96 dB at tt against 4.20 dB from the transistors (with gate resistance),
+and 5.32 against 5.68 dB at ss_hot (run S7). The model's error grew from 0.19 to 0.35 dB when the
+servo went in (run S6); its cause was not analysed. Two rows stay open as out of reach, each with
 three records in signoff/attempts, and the burst recovery row is unmet at ss_hot after three
-recorded attempts. The kit's MIM corners of about 11 % move the tank's centre by 3.8 % at
-ss_cold and 7.2 % at ff_hot with the code held from tt. With a -20 dBm tone at ff_hot, the
-largest device voltage is that across the MOS capacitors of C_RET, which is the on-chip supply
-itself, rippling about 2 mV above its 1.98 V setting. Open rows and parts not built yet are
+recorded attempts; with the low-gain shunts drawn it reads 2.46 % there, against 2.05 % in run S6.
+The kit's MIM corners of about 11 % move the tank's centre by 4.8 % at ss_cold and 5.5 % at ff_hot
+with the code held from tt. With a -20 dBm tone at ff_hot, the largest device voltage is that
+across the MOS capacitors of C_RET, which is the on-chip supply itself, rippling about 2 mV above
+its 1.98 V setting. In low gain the tone's gain rises by up to 0.44 dB from -40 to -10 dBm rather
+than falling; the row judges the change either way. Open rows and parts not built yet are
 listed with their reasons in signoff/pending, which CI prints.
 
 The bias run with the drawn diffusion context of every finger (`make stress`, outside CI: sa, sb
@@ -98,12 +121,12 @@ tt, ss_cold, ss_hot and ff_hot and both supply ends with the source DC-coupled, 
 the sense servo (run S5 netlists) and has not been repeated with it.
 
 Each leaf is drawn by one Magic script in layout/ and signed off on its own (`signoff run
-signoff/LEAF.toml`, run S6): zero DRC errors in the kit's KLayout deck and in Magic's full rules, an
+signoff/LEAF.toml`, run S6, and run S7 for the redrawn cg_stage): zero DRC errors in the kit's KLayout deck and in Magic's full rules, an
 LVS match, and its own rows at the four corners on its extracted netlist.
 
 | Leaf | Size | Area | Row on the leaf, extracted | Worst |
 |---|---|---|---|---|
-| cg_stage | 131.0 x 169.7 um | 22,237 um2 | Re(Zin) at 868.3 MHz, 26 to 96 ohm | 43.2 ohm, ss_cold |
+| cg_stage | 131.0 x 257.7 um | 33,769 um2 | Re(Zin) at 868.3 MHz, 26 to 96 ohm, high gain | 43.5 ohm, ss_cold |
 | bias_mirror | 54.5 x 61.1 um | 3,323 um2 | Stand-in M1 current, 0.9 to 1.1 mA | 0.954 mA, ff_hot |
 | follower | 37.2 x 52.4 um | 1,947 um2 | Gain DRAIN to OUT, at least 0.7 | 0.857, ss_hot |
 | tune_bank | 434.1 x 151.4 um | 65,732 um2 | Return capacitor impedance, at most 2 ohm | 0.746 ohm, ff_hot |
@@ -124,6 +147,7 @@ and the drawn macro is listed in signoff/pending.
 | OUT | out | Buffered output onto the mixer's gate |
 | IREF | in | 20 uA reference current into the pin, which sits at up to 1.47 V |
 | PD | in | Power-down, active high, 1.8 V CMOS |
+| GAIN | in | Gain mode, 1.8 V CMOS, high for high gain; keep it driven |
 | CODE3..CODE0 | in | Tuning bank code, binary, CODE3 is the MSB |
 | VDD | supply | 1.6 to 1.98 V; the VDD-VSS ESD clamp is the pad ring's |
 | VSS | supply | Ground, one substrate net |
