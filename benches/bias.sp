@@ -11,7 +11,7 @@ vpd pd_drive 0 0
 rgen gen 0 {source_dc ? 1m : 1t}
 
 .control
-save i(vsupply) l.xdut.xld.l1#branch v(rfin) v(xdut.xstage.mid) v(xdut.vbias) v(xdut.vcas) v(out) v(iref)
+save i(vsupply) l.xdut.xld.l1#branch v(rfin) v(xdut.xcore.xstage.mid) v(xdut.xcore.vbias) v(xdut.xcore.vcas) v(out) v(iref)
 tran 1n 0.5u
 
 * Read the settled bias
@@ -20,9 +20,9 @@ tran 1n 0.5u
 meas tran m1 avg l.xdut.xld.l1#branch from=0.4u to=0.5u
 meas tran idd avg i(vsupply) from=0.4u to=0.5u
 meas tran rfin_v avg v(rfin) from=0.4u to=0.5u
-meas tran m1_drain_v avg v(xdut.xstage.mid) from=0.4u to=0.5u
-meas tran vbias_v avg v(xdut.vbias) from=0.4u to=0.5u
-meas tran vcas_v avg v(xdut.vcas) from=0.4u to=0.5u
+meas tran m1_drain_v avg v(xdut.xcore.xstage.mid) from=0.4u to=0.5u
+meas tran vbias_v avg v(xdut.xcore.vbias) from=0.4u to=0.5u
+meas tran vcas_v avg v(xdut.xcore.vcas) from=0.4u to=0.5u
 meas tran out_v avg v(out) from=0.4u to=0.5u
 meas tran iref_pin_v avg v(iref) from=0.4u to=0.5u
 let m1_ma = m1 * 1e3

@@ -28,7 +28,7 @@ QUIET = 1.5e-6
 RECOVERY_DELAY = 0.5e-6
 
 # Probes as benches/bias.sp reads them: M1's current is the drain coil's
-VCAS = "v(xdut.vcas)"
+VCAS = "v(xdut.xcore.vcas)"
 M1_CURRENT = "l.xdut.xld.l1#branch"
 M1_CURRENT_RAW = "i(l.xdut.xld.l1)"
 PROBES = (VCAS, M1_CURRENT, "v(rfin)", "v(vddi)", "v(vssi)")

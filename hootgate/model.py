@@ -11,6 +11,7 @@ COMMAND = "hootgate.model"
 RUN_FILES = ("header", "netlist", "dir")
 FREQUENCY = 868.3e6
 TOP = "cells/lna.spice"
+CORE = "cells/lna_core.spice"
 PACKAGE = "benches/package.inc"
 CODE = "benches/bank_code.inc"
 
@@ -70,6 +71,18 @@ class Design:
         self.root = Path(root)
         self.top, self.includes = elements(self.root / TOP)
         self.package, _ = elements(self.root / PACKAGE)
+
+        # Read the leaves of the drawn core on the top level's own net names
+        if "xcore" not in self.top:
+            raise Failure(f"{TOP} has no instance xcore")
+        cores, _ = netlist.parse((self.root / CORE).read_text(errors="replace"))
+        if "lna_core" not in cores:
+            raise Failure(f"{CORE} defines no subcircuit lna_core")
+        joined = dict(zip(cores["lna_core"].ports, netlist.instance(self.top.pop("xcore")).nodes))
+        if any(port != net.lower() for port, net in joined.items()):
+            raise Failure(f"{TOP} joins lna_core's ports to nets of other names: {joined}")
+        core, _ = elements(self.root / CORE)
+        self.top.update(core)
         self.parameters = [line for line in netlist.logical_lines((self.root / PACKAGE).read_text(errors="replace"))
                            if line.split()[0].lower() == ".param"]
         for name in ("xstage", "xesd", "xbias", "xbank", "xfollow", "xls", "xld"):

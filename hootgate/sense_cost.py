@@ -12,7 +12,7 @@ CHOKE = "100u"
 BYPASS = "1n"
 
 
-def isolated(circuit, top="lna", leaf="bias_mirror", port=5):
+def isolated(circuit, top="lna_core", leaf="bias_mirror", port=5):
     """The circuit with the leaf's SENSE port behind a choke from its net and a bypass to the leaf's VSS."""
     result, cell, found = [], None, 0
     for line in circuit:

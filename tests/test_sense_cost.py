@@ -4,11 +4,11 @@ import pytest
 
 from hootgate import Failure, sense_cost
 
-TOP = """.subckt lna RFIN OUT IREF PD VDD VSS
+TOP = """.subckt lna_core RFIN OUT IREF PD VDD VSS
 xstage RFIN DRAIN VBIAS VCAS PD VSS cg_stage
 xbias IREF VBIAS VCAS VB_SF PD RFIN VDD VSS bias_mirror
-.ends lna
-xdut rfin out iref pd vddi vssi lna""".splitlines()
+.ends lna_core
+xdut rfin out iref pd vddi vssi lna_core""".splitlines()
 
 
 def test_sense_moves_behind_the_isolation():
@@ -30,7 +30,7 @@ def test_sense_on_another_net():
 
 
 def test_leaf_outside_the_top_cell_is_left_alone():
-    print("a bias_mirror instance outside the lna subcircuit does not count")
+    print("a bias_mirror instance outside the lna_core subcircuit does not count")
     lines = [line for line in TOP if not line.startswith("xbias")] + ["xother a b c d e f g h bias_mirror"]
     with pytest.raises(Failure, match="0 instances"):
         sense_cost.isolated(lines)
