@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 LAYOUTS := $(foreach leaf,$(LEAVES),build/layout/$(leaf)/$(leaf).mag)
 
 .SECONDEXPANSION:
-.PHONY: all netlists layout extract sim check test signoff crossings stress absmax plots clean
+.PHONY: all netlists layout extract sim check test signoff crossings stress absmax views plots clean
 
 all: netlists layout extract
 
@@ -80,6 +80,13 @@ stress: netlists layout extract $(VENV)/installed
 # Largest device voltages from -20 to +10 dBm at the input, PD low and high, outside CI
 absmax: netlists layout extract $(VENV)/installed
 	signoff sim signoff/lna.toml absmax --corner tt,ff_hot -j 2 --out build/signoff/absmax
+
+# Touchstone files of the LNA in each band and gain mode, outside CI
+# The views bench writes build/views/lna_<corner>_<band>_<mode>.s2p, and the old files go first, so
+# a corner that fails leaves none behind.
+views: netlists layout extract $(VENV)/installed
+	@rm -rf build/views
+	signoff sim signoff/lna.toml views --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/signoff/views
 
 # Datasheet plots, which need matplotlib and run the extracted LNA through benches/plots/plots.toml,
 # and the layout picture, which needs klayout

@@ -1,0 +1,3 @@
+* Simulator settings for the views test
+set ngbehavior=hsa
+set num_threads=1
