@@ -168,6 +168,7 @@ make sim      # the LNA at tt: gain, S11, NF and supply current
 make check    # everything CI runs
 make stress   # the bias bench with each finger's drawn diffusion context, outside CI
 make absmax   # device voltages from -20 to +10 dBm at the input, PD low and high, outside CI
+make views    # Touchstone files of each band and gain mode at four corners, outside CI
 ```
 
 `make check` netlists the five leaves with xschem into build/netlists, draws them with their
@@ -182,10 +183,17 @@ the pending list, and CI passes with it. SIGNOFF FAIL fails CI.
 | cells/ | the leaves as xschem schematics, the SPICE top level lna.spice and the coil model with its DC resistance |
 | layout/ | one Magic script per leaf, which places the kit's device generators and wires them |
 | benches/ | ngspice testbenches, the shared package include and the bank code |
-| hootgate/ | the noise model and its model bench, and measurement code: IIP3 post-processing, process draw, yield, trim, strong-signal and gate-resistance commands, and the merge of parallel fingers |
+| hootgate/ | the noise model and its model bench, and measurement code: IIP3 post-processing, process draw, yield, trim, strong-signal, gate-resistance and S-parameter views commands, and the merge of parallel fingers |
 | signoff/ | the LNA's and each leaf's sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | datasheet, design review table, design notes and plots with their generators (`make plots`, outside CI) |
+
+`make views` runs the views bench at tt, ss_cold, ss_hot and ff_hot and writes
+build/views/lna_CORNER_BAND_MODE.s2p (bands 783, 868 and 915, modes high and low), swept from 700
+to 1100 MHz in 0.1 MHz steps. Port 1 is node src, the 50 ohm source side of the source bondwire,
+and port 2 is OUT. Both are referred to 50 ohm, and the package, the coils and the mixer gate load
+lie inside the two-port. Note that S11 in these files is taken with port 2 at 50 ohm, while the ac
+bench's s11 is taken with OUT open. `python3 doc/plots/views.py` then draws the 868.3 MHz band.
 
 To change the bank code, run the trim bench (`signoff sim signoff/lna.toml trim --corner tt`)
 and commit the code that it prints in benches/bank_code.inc.
