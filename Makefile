@@ -6,6 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := cg_stage bias_mirror follower tune_bank esd_rf
 NETLISTS := $(LEAVES:%=build/netlists/%.spice)
 LAYOUTS := $(foreach leaf,$(LEAVES),build/layout/$(leaf)/$(leaf).mag)
+MACRO := build/layout/lna_core/lna_core.mag
 
 .SECONDEXPANSION:
 .PHONY: all netlists layout extract sim check test signoff crossings stress absmax plots clean
@@ -35,8 +36,8 @@ $(VENV)/installed-plots: requirements-plots.txt $(VENV)/installed
 # Netlists, layouts and extraction need no packages (the merge uses the standard library only), so
 # a fault's build in a copy of the tree never installs an environment.
 
-# Leaf netlists
-netlists: $(NETLISTS)
+# Leaf netlists, and the macro's netlist for LVS
+netlists: $(NETLISTS) build/netlists/lna_core.spice
 
 build/netlists/%.spice: cells/%.sch
 	@mkdir -p build/netlists "$(HOME)/.xschem"
@@ -45,8 +46,18 @@ build/netlists/%.spice: cells/%.sch
 		-o build/netlists $< > build/netlists/$*.log 2>&1 || { cat build/netlists/$*.log; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-# Leaf layouts, each drawn by its script in a folder of its own with the kit's device cells
-layout: $(LAYOUTS)
+# The macro's netlist joins the leaf netlists under the core's own subcircuit.
+build/netlists/lna_core.spice: cells/lna_core.spice $(NETLISTS)
+	@echo "netlist lna_core"
+	@{ echo "* lna_core for LVS, written by make from cells/lna_core.spice and the leaf netlists"; \
+		for leaf in $(NETLISTS); do cat $$leaf; echo; done; \
+		cat cells/lna_core.spice; } > $@
+
+# Leaf layouts, each drawn by its script in a folder of its own with the kit's device cells, and
+# the macro, which places the leaves from their folders
+layout: $(LAYOUTS) $(MACRO)
+
+$(MACRO): $(LAYOUTS)
 
 build/layout/%.mag: layout/$$(notdir $$*).tcl
 	@mkdir -p $(dir $@)
