@@ -92,12 +92,12 @@ stress: netlists layout extract $(VENV)/installed
 absmax: netlists layout extract $(VENV)/installed
 	signoff sim signoff/lna.toml absmax --corner tt,ff_hot -j 2 --out build/signoff/absmax
 
-# Touchstone files of the LNA in each band and gain mode, outside CI
+# Touchstone files of the LNA on the macro's extraction in each band and gain mode, outside CI
 # The views bench writes build/views/lna_<corner>_<band>_<mode>.s2p, and the old files go first, so
 # a corner that fails leaves none behind.
 views: netlists layout extract $(VENV)/installed
 	@rm -rf build/views
-	signoff sim signoff/lna.toml views --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/signoff/views
+	signoff sim signoff/lna_core.toml views --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/signoff/views
 
 # Datasheet plots, which need matplotlib and run the extracted LNA through benches/plots/plots.toml,
 # and the layout picture, which needs klayout

@@ -21,10 +21,22 @@ Each figure on this page names its source and the run that made it:
    * - Run
      - Command
      - Netlists
+   * - S8
+     - ``signoff run signoff/lna.toml``, with the bank codes chosen on the
+       macro (run M1)
+     - extracted leaves, as in S7
+   * - M1, M2
+     - ``signoff run signoff/lna_core.toml`` before and after the codes that
+       its trim bench picked were committed
+     - the drawn macro lna_core, extracted by Magic (capacitance only)
+   * - V1
+     - ``make views``, the views bench of signoff/lna_core.toml at the four
+       corners
+     - the drawn macro, extracted
    * - S7
      - ``signoff run signoff/lna.toml`` and ``signoff run signoff/LEAF.toml``
        for each leaf, with the low-gain shunts drawn in cg_stage and the bank
-       codes chosen again on the extracted leaves
+       codes chosen on the extracted leaves
      - extracted, as in S5, with the sense servo of S6
    * - S6
      - the same command with the sense servo, before the gain modes and bands
@@ -118,8 +130,8 @@ Operating conditions
    * - Drain and source coils
      - 20 nH and 40 nH on-chip spirals outside the drawn core (see Coils)
    * - Bank code
-     - 0101 for 863 to 870 MHz, chosen once at tt (see Modes for the other
-       bands)
+     - 0100 for 863 to 870 MHz, chosen once at tt on the macro (see Modes for
+       the other bands)
 
 Every bench feeds IREF from a PMOS mirror (pfet_01v8, 160 um by 2 um) on a
 supply of its own at the corner's voltage, so the pin sees a real source's
@@ -394,7 +406,7 @@ four corners, on its extracted netlist.
    * - cg_stage
      - Re(Zin) at 868.3 MHz
      - 26 to 96 ohm
-     - 43.5 ohm, ss_cold (run S7)
+     - 43.5 ohm, ss_cold (its run after the redraw)
    * - bias_mirror
      - M1 current from a stand-in stage
      - 0.9 to 1.1 mA
@@ -527,22 +539,23 @@ and to about 931 MHz at ff_hot (tank bench, run S5). At ss_cold the cold coils'
 Q of 9.6 makes up for the detuning; at 85 C their Q of 6.7 adds to it. The
 input match does not depend on the tank and stays under -21 dB across the band
 (``doc/plots/response.py``, plots run). With the low-gain shunts drawn and code
-0101 (run S7), the gain is 22.85 dB at tt and 18.24 dB at its worst, ss_hot,
-and the drain peak sits 0.08 % from 868.3 MHz at tt, 4.76 % off at ss_cold and
-5.49 % off at ff_hot.
+0100, chosen on the macro (run S8), the gain is 22.81 dB at tt and 18.73 dB at its worst,
+ff_hot, and the drain peak sits 1.92 % from 868.3 MHz at tt, 2.91 % off at ss_cold and
+7.34 % off at ff_hot.
 
 Choosing the bank code
 ----------------------
 
 The bank code is chosen once, at tt, and held at every corner. The trim bench
-(``signoff sim signoff/lna.toml trim --corner tt``) sweeps the 16 codes on the
-extracted leaves and prints the code of highest gain at 868.3, 783 and 915 MHz.
-Commit those codes in benches/bank_code.inc, which every bench reads. The rows
-trim_code and trim_loss check that the 868.3 MHz code keeps trim range at both
-ends and that each committed code is the bench's choice. The bench picks 0101
-at 868.3 MHz on the extracted leaves with the low-gain shunts drawn (run S7),
-where the off drain shunt adds about one LSB to the tank; it picked 0110 before
-them (runs S5 and S6). With the 15 nH coil it picked 0101
+sweeps the 16 codes on the extracted macro and prints the code of highest gain
+at 868.3, 783 and 915 MHz. Commit those codes in benches/bank_code.inc, which every bench reads. The rows
+trim_code and trim_loss of signoff/lna_core.toml check that the 868.3 MHz code
+keeps trim range at both ends and that each committed code is the bench's
+choice on the macro's extraction (run ``signoff sim signoff/lna_core.toml trim
+--corner tt``). The bench picks 0100 at 868.3 MHz on the macro (runs M1 and M2),
+where DRAIN's wiring adds 23 fF. On the extracted leaves it picked 0101 with the
+low-gain shunts drawn (run S7), whose off drain shunt adds about one LSB, and
+0110 before them (runs S5 and S6). With the 15 nH coil it picked 0101
 on the extracted leaves (run S4) and 0111 on the schematic (run S2), because
 Magic counts some capacitance twice inside each MIM (see Layout and
 extraction).
@@ -560,8 +573,8 @@ Modes
 
 The same tank and input serve the three sub-GHz IEEE 802.15.4 bands, and the
 GAIN pin selects one of two gains. Set the band with CODE3..CODE0 and the gain
-with GAIN, both 1.8 V CMOS levels. Every figure below is from run S7 on the
-extracted leaves.
+with GAIN, both 1.8 V CMOS levels. Every figure below is from run S8 on the
+extracted leaves, with the codes chosen on the macro.
 
 .. list-table:: Bands, high gain
    :header-rows: 1
@@ -574,29 +587,29 @@ extracted leaves.
      - Worst S11 in the band
      - NF at the centre
    * - 779 to 787 MHz
-     - 1011
+     - 1010
      - tt / ss_cold / ss_hot / ff_hot
-     - 21.25 / 20.85 / 16.79 / 17.66 dB
-     - 21.19 / 20.53 / 16.59 / 17.42 dB
-     - -25.8 / -22.8 / -28.6 / -22.9 dB
-     - 4.30 / 3.62 / 5.86 / 5.39 dB
+     - 21.19 / 21.88 / 17.51 / 17.17 dB
+     - 21.02 / 21.61 / 17.35 / 16.91 dB
+     - -25.1 / -23.2 / -28.0 / -23.1 dB
+     - 4.30 / 3.57 / 5.78 / 5.43 dB
    * - 863 to 870 MHz
-     - 0101
+     - 0100
      - tt / ss_cold / ss_hot / ff_hot
-     - 22.85 / 22.20 / 18.24 / 19.40 dB
+     - 22.81 / 23.63 / 19.26 / 18.73 dB
      - (the gain row reads 868.3 MHz)
-     - -30.6 / -23.3 / -31.8 / -24.6 dB
-     - 4.13 / 3.48 / 5.61 / 5.12 dB
+     - -28.6 / -24.2 / -30.8 / -24.9 dB
+     - 4.12 / 3.43 / 5.52 / 5.15 dB
    * - 902 to 928 MHz
      - 0010
      - tt / ss_cold / ss_hot / ff_hot
      - 23.71 / 23.54 / 19.45 / 20.03 dB
      - 23.37 / 22.52 / 18.76 / 19.24 dB
-     - -31.3 / -23.0 / -31.0 / -25.3 dB
+     - -31.3 / -22.9 / -31.0 / -25.3 dB
      - 4.06 / 3.41 / 5.47 / 5.02 dB
 
-Each code is chosen once at tt by the trim bench, at the band's centre (783,
-868.3 and 915 MHz), and held at every corner. The codes are in
+Each code is chosen once at tt by the trim bench on the macro's extraction, at
+the band's centre (783, 868.3 and 915 MHz), and held at every corner. The codes are in
 benches/bank_code.inc, one parameter set per band, and the band bench
 (benches/bands.sp) sets the 783 and 915 MHz codes in turn from there. The
 limits of the band rows are those of the locked rows: a gain of at least 10 dB
@@ -624,22 +637,22 @@ across M1's gate and source, which sets the low-gain IIP3, and keeps S11 under
      - ff_hot
    * - Gain, high gain
      - >= 10 dB
-     - 22.85 dB
-     - 22.20 dB
-     - 18.24 dB
-     - 19.40 dB
+     - 22.81 dB
+     - 23.63 dB
+     - 19.26 dB
+     - 18.73 dB
    * - Gain, low gain
      -
-     - 5.16 dB
-     - 6.32 dB
-     - 4.53 dB
-     - 3.95 dB
+     - 5.26 dB
+     - 6.46 dB
+     - 4.66 dB
+     - 4.03 dB
    * - Step
      - >= 12 dB
-     - 17.69 dB
-     - 15.87 dB
-     - 13.71 dB
-     - 15.45 dB
+     - 17.55 dB
+     - 17.18 dB
+     - 14.60 dB
+     - 14.70 dB
    * - S11 from 863 to 870 MHz, low gain
      - <= -10 dB
      - -12.1 dB
@@ -648,20 +661,20 @@ across M1's gate and source, which sets the low-gain IIP3, and keeps S11 under
      - -13.4 dB
    * - NF, low gain
      - <= 15 dB
-     - 11.76 dB
-     - 10.15 dB
-     - 13.09 dB
-     - 13.38 dB
+     - 11.70 dB
+     - 10.09 dB
+     - 13.02 dB
+     - 13.33 dB
    * - IIP3, low gain
      - >= 0 dBm
      - 5.85 dBm
-     - 4.32 dBm
-     - 5.20 dBm
+     - 4.34 dBm
+     - 4.19 dBm
      - not run
    * - Gain change from -40 to -10 dBm, low gain
      - <= 1 dB
-     - +0.40 dB
      - +0.39 dB
+     - +0.38 dB
      - +0.44 dB
      - +0.27 dB
    * - Supply current, low gain
@@ -675,16 +688,26 @@ across M1's gate and source, which sets the low-gain IIP3, and keeps S11 under
      - 0.0005 uA
      - 0.0002 uA
      - 0.0020 uA
-     - 0.030 uA
+     - 0.0301 uA
 
 The gain change is an expansion at every corner: the tone's gain at -10 dBm
 is above its gain at -40 dBm. The high-gain IIP3, compression and supply
 current are in the Results table.
 GAIN can be switched while a signal is present. With a -40 dBm tone on and
 GAIN falling and then rising, M1's current, averaged over 10 cycles and read in
-the drain coil, stays within 0.66 % of its idle value at tt and 0.39 % at
-ss_cold, and the tone's gain 0.5 us after each edge is within 0.0006 dB of its
-value 1.3 us after it (gain_switch bench, run S7).
+the drain coil, stays within 0.64 % of its idle value at tt and 0.58 % at
+ss_cold, and the tone's gain 0.5 us after each edge is within 0.0004 dB of its
+value 1.3 us after it (gain_switch bench, run S8).
+
+.. image:: plots/views.png
+
+The plot (``doc/plots/views.py``, run V1) shows |S21| and |S11| of the
+863 to 870 MHz band in both modes at the four corners, from the Touchstone
+files that ``make views`` writes from the macro's extraction. Both ports are
+referred to 50 ohm there: port 1 at the source side of the bondwire and port 2
+at OUT, with the mixer-gate load inside the two-port. |S21| into 50 ohm is
+therefore lower than the gain into the mixer gate, and S11 with port 2 at
+50 ohm differs from the bench's s11 with OUT unloaded by 1 to 3 dB.
 
 Power-down and wake-up
 ----------------------
@@ -1027,9 +1050,27 @@ gain and NF at tt to the last printed digit. Note that Magic extracts about
 84 aF per um2 between the top plate's metal 4 and the metal 3 inside every MIM,
 on top of the device (4.4 % of a 20 um unit, about 35 fF on the 20.4 um C_FIX);
 the extracted tank therefore carries some capacitance that silicon would not,
-and the code chosen on the extracted leaves (0101) may sit one step low.
+and the codes chosen on the extraction may sit one step low.
+
+The leaves are joined in one drawn macro, lna_core (layout/lna_core.tcl),
+576 x 284 um and 163,584 um2, with its pins on the top and bottom edges and the
+two coils outside it (L_D reaches the macro's DRAIN pin). tune_bank lies along
+the bottom, and cg_stage is turned so that its DRAIN strip faces the bank's
+DRAIN plate across 6 um. The follower and bias_mirror sit above the bank's right
+end, and esd_rf sits above the stage's RFIN pin. DRAIN is about 130 um of metal
+5, which adds 23 fF to the tank (1.3 %). RFIN runs as a 5.8 um metal 5 trunk
+from the edge across the diodes to the stage, with SENSE joined at the diodes.
+VDD and VSS are wide straps and plates with via arrays, and the substrate is one
+net. signoff/lna_core.toml checks the macro on its own: DRC in KLayout and
+Magic's full rules, LVS, the LEF written by the script, and gain, S11 and NF on
+its extraction at every corner. The bank codes are chosen on that extraction.
+A planted fault leaves out the via that lifts the stage's DRAIN to metal 5,
+and LVS catches it.
 
 .. image:: plots/layout.png
+
+The picture shows the macro with each leaf outlined and named
+(``doc/plots/layout.py``, from the macro's extraction).
 
 .. list-table::
    :header-rows: 1
@@ -1103,6 +1144,10 @@ to a copy. Every one of them is caught in run S5.
      - both shunt switches' gate lines fed from GAIN in place of G_LO, in the
        schematic and the layout
      - gain_step, which turns negative
+   * - drain_via_missing (signoff/lna_core.toml)
+     - the via4 that lifts the stage's DRAIN strip to the macro's metal 5 left
+       out of the macro's script
+     - LVS
    * - lsb_bias_on_code (signoff/tune_bank.toml)
      - R_B0 fed from CODE0 in place of its complement, in the schematic and
        the layout

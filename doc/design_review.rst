@@ -301,8 +301,8 @@ rested on parts that silicon will not give: a coil with no DC resistance, a pad
 with no ESD device, and a replica whose diffusion differed from M1's. The
 figures below come from run S5 (``signoff run signoff/lna.toml`` and each
 leaf's configuration, on the extracted leaves with the new coil model and the
-diodes in every bench) unless a row names another run. D4 and D6 come with the
-drawn macro and stay open in signoff/pending.
+diodes in every bench) unless a row names another run. D4 and D6 came with the
+drawn macro and name its runs.
 
 .. list-table::
    :header-rows: 1
@@ -359,6 +359,21 @@ drawn macro and stay open in signoff/pending.
        1.6 and 1.98 V, DC-coupled, and 0.960 to 1.018 mA AC-coupled. The old
        context read 1.148 to 1.303 mA in the same run. The mean 1/SA of MR is
        0.9 % under M1's.
+   * - D4
+     - The wiring between the leaves was ideal. DRAIN was to run about 0.5 mm
+       from cg_stage past the follower to tune_bank's pin, about 75 fF, which
+       moves f0 by about 1.7 %, and the committed code was chosen without it.
+     - medium
+     - lna_core, the drawn macro (layout/lna_core.tcl): cg_stage is turned so
+       that its DRAIN strip faces the bank's DRAIN plate across 6 um, and
+       DRAIN is about 130 um of metal 5 in all. The codes are chosen again on
+       the macro's extraction.
+     - signoff/lna_core.toml: DRAIN carries 366 fF on the macro against
+       343 fF in the leaves' own extractions, so the wiring adds 23 fF (1.3 %
+       of the tank). The trim bench on the macro (run M1) picks 0100 at
+       868.3 MHz (0101 on the leaves) and 1010 at 783 MHz (1011 on the
+       leaves), and those codes are committed. Gain, S11 and NF are met at every corner on the macro
+       (README, run M2).
    * - D5
      - The datasheet called both coils off chip, while every bench has them
        on the die side of the pads. Off chip, DRAIN would need a pad and
@@ -368,6 +383,18 @@ drawn macro and stay open in signoff/pending.
        core, lumped, with a table of L, Q at 868.3 MHz, DC resistance,
        temperature coefficient and the self-resonance assumed.
      - datasheet, section Coils; tests/test_coil.py.
+   * - D6
+     - The out-of-reach device_voltage row (1.983 V across C_RET's MOS
+       capacitors at ff_hot) had three records, none of which took every
+       thin-oxide device off the supply.
+     - low
+     - A fourth attempt: C_RET's and C_DAMP's MOS capacitors as
+       nfet_g5v0d10v5 of the same size, the MIMs kept. Not adopted.
+     - strong, tank and block_tune_bank benches at ff_hot with that netlist:
+       the return path held (1.27 ohm, supply isolation 0.77 dB, one peak),
+       but the row read 1.985 V across the GAIN inverter's off pfet, which
+       holds the whole supply. The row stays out of reach with four records
+       (signoff/attempts/device_voltage_4.txt).
 
 Review of the real-parts change
 -------------------------------

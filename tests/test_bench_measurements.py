@@ -2,20 +2,17 @@
 
 import math
 import os
-import shutil
-import tempfile
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from benchkit import scratch_header, without_lna
 from hootgate import Failure, deck
 
 ROOT = Path(__file__).parent.parent
 BENCHES = ROOT / "benches"
 CASES = Path(__file__).parent / "cases" / "benches"
-SCRATCH = Path("/tmp/benchtests")
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 # Package and source, from package.inc
 BONDWIRE = 1.5e-9
@@ -39,24 +36,7 @@ SETTLED = 6e-6
 
 @pytest.fixture(scope="module")
 def kit():
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
-    if not KIT.is_file():
-        pytest.fail(f"no SKY130 model library at {KIT}")
-
-    # Write the corner header into a scratch folder of its own
-    SCRATCH.mkdir(parents=True, exist_ok=True)
-    folder = Path(tempfile.mkdtemp(prefix="bench_measurements_", dir=SCRATCH))
-    header = folder / "header.spice"
-    header.write_text(f'* Kit at tt\n.lib "{KIT}" tt\n.temp 27\n.param vdd={VDD}\n')
-    return folder
-
-
-def without_lna(lines):
-    heads = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "lna"]]
-    tails = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".ends", "lna"]]
-    assert len(heads) == 1 and len(tails) == 1 and heads[0] < tails[0], "expected one lna subcircuit in the bench"
-    return lines[:heads[0]] + lines[tails[0] + 1:]
+    return scratch_header("bench_measurements_", VDD)
 
 
 def simulate(folder, bench, standin, names, passes=({},), label="", prints=1):

@@ -2,24 +2,22 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
 import pytest
 import skrf
 
+from benchkit import scratch_header, without_lna
 from hootgate import Failure, deck, trim, views
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "views"
 STANDIN = CASES / "standin.spice"
-SCRATCH = Path("/tmp/viewtests")
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 TONE = 868.3e6
+VDD = 1.8
 
 # Cases run by both the views code and the ac bench: band, mode
 RUNS = (("868", "high"), ("868", "low"), ("783", "high"))
@@ -84,25 +82,9 @@ def bondwire(frequency):
     return values["rbond"][1] + 2j * np.pi * frequency * values["lbond"][1]
 
 
-def without_lna(lines):
-    heads = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "lna"]]
-    tails = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".ends", "lna"]]
-    assert len(heads) == 1 and len(tails) == 1 and heads[0] < tails[0], "expected one lna subcircuit in the bench"
-    return lines[:heads[0]] + lines[tails[0] + 1:]
-
-
 @pytest.fixture(scope="module")
 def kit():
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
-    if not KIT.is_file():
-        pytest.fail(f"no SKY130 model library at {KIT}")
-
-    # Write the corner header into a scratch folder of its own
-    SCRATCH.mkdir(parents=True, exist_ok=True)
-    folder = Path(tempfile.mkdtemp(prefix="views_", dir=SCRATCH))
-    (folder / "header.spice").write_text(f'* Kit at tt\n.lib "{KIT}" tt\n.temp 27\n.param vdd=1.8\n')
-    return folder
+    return scratch_header("views_", VDD)
 
 
 @pytest.fixture(scope="module")

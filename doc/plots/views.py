@@ -55,7 +55,7 @@ def main():
     s11_axis.set_xlim(*SPAN)
     s21_axis.legend(ncol=3, loc="lower center")
 
-    runs.save(SCRIPT, figure, "Extracted leaves, 50 ohm at both ports, make views at tt, ss_cold, ss_hot "
+    runs.save(SCRIPT, figure, "Extracted lna_core macro, 50 ohm at both ports, make views at tt, ss_cold, ss_hot "
                               "and ff_hot, made by doc/plots/views.py")
 
 

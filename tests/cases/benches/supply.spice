@@ -18,15 +18,20 @@ bload VDD VSS i = v(VDD, VSS) / {rload} * (1 - v(PD) / {vdd})
 vstartup STARTUP 0 pwl(0 1 1.4u 1 1.45u 0)
 bleak VDD VSS i = v(PD) / {vdd} * ({ileak} + {ibit} * (8 * v(CODE3) + 4 * v(CODE2) + 2 * v(CODE1) + v(CODE0)) / {vdd} + {igain} * (1 - v(GAIN) / 1.8) + 5u * v(STARTUP))
 
-* Bias nodes and the output level
-vbias VBIAS VSS 0.55
-vcas VCAS VSS 0.9
-xstage VSS stage
+* Bias nodes inside the core, and the output level
+xcore VSS core
 bout OUT 0 v = 0.7 - 0.4 * v(PD) / {vdd}
 
 * Reference pin: 10 kohm while PD is low, ipin while PD is high
 bpin IREF VSS i = (1 - v(PD) / {vdd}) * v(IREF, VSS) / 10k + v(PD) / {vdd} * {ipin}
 .ends lna
+
+* Core with its bias nodes and the stage
+.subckt core VSS
+vbias VBIAS VSS 0.55
+vcas VCAS VSS 0.9
+xstage VSS stage
+.ends core
 
 * Stage with its internal node MID
 .subckt stage VSS
