@@ -18,10 +18,9 @@ START = 700e6
 STOP = 1100e6
 POINTS = 4001
 
-# Bands: name, suffix of the code parameters, centre, lower and upper edge
-BANDS = (("868", "", 868.3e6, 863e6, 870e6),
-         ("783", "_783", 783e6, 779e6, 787e6),
-         ("915", "_915", 915e6, 902e6, 928e6))
+# Bands: the trim bench's name and centre, with the band's lower and upper edge
+EDGES = {"868": (863e6, 870e6), "783": (779e6, 787e6), "915": (902e6, 928e6)}
+BANDS = tuple((band, centre, *EDGES[band]) for band, _, centre in trim.BANDS)
 
 # Modes: name, value of gain_high
 MODES = (("high", 1), ("low", 0))
@@ -140,7 +139,7 @@ def corner_text(corner):
 
 
 def band_text(band, code):
-    _, _, centre, low, high = next(entry for entry in BANDS if entry[0] == band)
+    _, centre, low, high = next(entry for entry in BANDS if entry[0] == band)
     bits = "".join(str(value) for value in trim.bits(code).values())
     return (f"Band {band}: {low / 1e6:g} to {high / 1e6:g} MHz, centre {centre / 1e6:g} MHz, "
             f"bank code {code} (code3 to code0 = {bits})")
@@ -191,7 +190,7 @@ def write_views(circuit, header, netlist, folder, out, corner, chosen, environ=N
 
 def figures(path, band):
     """|S21| at the band centre and the worst |S11| in the band, in dB, read back from a file."""
-    _, _, centre, low, high = next(entry for entry in BANDS if entry[0] == band)
+    _, centre, low, high = next(entry for entry in BANDS if entry[0] == band)
     view = skrf.Network(str(path))
     frequency = view.frequency.f
     index = int(np.argmin(abs(frequency - centre)))
