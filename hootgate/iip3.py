@@ -100,35 +100,60 @@ def intercepts(record, step, pin_dbm, first_tone, second_tone):
     return results
 
 
+def measure(path, options, pin_dbm):
+    # Read and cut one record
+    progress(COMMAND, f"reading {path}")
+    times, values = read_record(path)
+    record, step = select(times, values, options.start, options.length)
+    progress(COMMAND, f"{len(record)} samples at {step:.4g} s from {options.start:.4g} s, tones at {pin_dbm:g} dBm")
+    return intercepts(record, step, pin_dbm, options.f1, options.f2)
+
+
+def worse(results):
+    return min(iip3 for _, iip3 in results.values())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=f"python3 -m {COMMAND}")
     parser.add_argument("--file", help="the record (default: $SIGNOFF_DIR/iip3.txt)")
     parser.add_argument("--pin-dbm", type=float, default=-35.0)
+    parser.add_argument("--second-file", help="a record at a second tone level (default: $SIGNOFF_DIR/iip3_second.txt)")
+    parser.add_argument("--second-pin-dbm", type=float,
+                        help="the second record's tone level; IIP3 is then read at both levels")
     parser.add_argument("--f1", type=float, default=866e6)
     parser.add_argument("--f2", type=float, default=871e6)
     parser.add_argument("--start", type=float, default=0.5e-6)
     parser.add_argument("--length", type=float, default=1e-6)
     options = parser.parse_args(argv)
 
-    # Find the record
-    if options.file:
-        path = Path(options.file)
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "iip3.txt"
-    else:
+    # Find the records
+    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None
+    if not options.file and folder is None:
         raise Failure("give --file or set SIGNOFF_DIR")
-
-    # Read and cut the record
-    progress(COMMAND, f"reading {path}")
-    times, values = read_record(path)
-    record, step = select(times, values, options.start, options.length)
-    progress(COMMAND, f"{len(record)} samples at {step:.4g} s from {options.start:.4g} s")
+    path = Path(options.file) if options.file else folder / "iip3.txt"
+    second = None
+    if options.second_pin_dbm is not None:
+        if options.second_pin_dbm == options.pin_dbm:
+            raise Failure("the second record's tone level is that of the first")
+        if not options.second_file and folder is None:
+            raise Failure("give --second-file or set SIGNOFF_DIR")
+        second = Path(options.second_file) if options.second_file else folder / "iip3_second.txt"
+    elif options.second_file:
+        raise Failure("--second-file needs --second-pin-dbm")
 
     # Report the worse side
-    results = intercepts(record, step, options.pin_dbm, options.f1, options.f2)
-    print(f"iip3_dbm = {min(iip3 for _, iip3 in results.values()):.4f}")
-    print(f"im3_low_dbc = {results['low'][0]:.4f}")
-    print(f"im3_high_dbc = {results['high'][0]:.4f}")
+    results = measure(path, options, options.pin_dbm)
+    figures = {"iip3_dbm": worse(results), "im3_low_dbc": results["low"][0], "im3_high_dbc": results["high"][0]}
+
+    # Compare with the second level
+    # A true third-order product moves the intercept very little between levels, while a product
+    # that is integration error does not grow as the cube of the tones.
+    if second is not None:
+        again = worse(measure(second, options, options.second_pin_dbm))
+        figures["iip3_second_dbm"] = again
+        figures["level_change_db"] = abs(again - figures["iip3_dbm"])
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

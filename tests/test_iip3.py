@@ -21,10 +21,11 @@ def cubic_for(iip3_amplitude, sign=1):
     return sign * 4 / 3 * LINEAR_GAIN / iip3_amplitude ** 2
 
 
-def write_record(path, cubic, extra_low=0.0, extra_high=0.0, end=1.5e-6, first=866e6, second=871e6):
+def write_record(path, cubic, extra_low=0.0, extra_high=0.0, end=1.5e-6, first=866e6, second=871e6,
+                 amplitude=AMPLITUDE):
     # Two equal tones through y = a1 x + a3 x^3, with optional extra tones on the IM3 products
     times = np.arange(round(end / STEP) + 1) * STEP
-    tones = AMPLITUDE * (np.cos(2 * np.pi * first * times) + np.cos(2 * np.pi * second * times))
+    tones = amplitude * (np.cos(2 * np.pi * first * times) + np.cos(2 * np.pi * second * times))
     output = 0.75 + LINEAR_GAIN * tones + cubic * tones ** 3
     output += extra_low * np.cos(2 * np.pi * (2 * first - second) * times)
     output += extra_high * np.cos(2 * np.pi * (2 * second - first) * times)
@@ -156,3 +157,74 @@ def test_linear_record_fails(tmp_path):
     done, figures = run("--file", write_record(tmp_path / "iip3.txt", 0.0))
     assert done.returncode != 0 and not figures
     assert "no IM3" in done.stderr
+
+
+# Second tone level
+def level_pair(tmp_path, cubic, floor=0.0):
+    # Records 3 dB apart, each with the same fixed product added on both IM3 frequencies
+    lower = write_record(tmp_path / "lower.txt", cubic, extra_low=floor, extra_high=floor)
+    upper = write_record(tmp_path / "upper.txt", cubic, extra_low=floor, extra_high=floor,
+                         amplitude=AMPLITUDE * math.sqrt(2))
+    return lower, upper
+
+
+def test_cubic_holds_between_levels(tmp_path):
+    print("pure cubic at two levels 3 dB apart")
+    lower, upper = level_pair(tmp_path, cubic_for(30 * AMPLITUDE))
+    figures = measure(lower, "--second-file", upper, "--second-pin-dbm", PIN_DBM + 3)
+    assert abs(figures["iip3_dbm"] - expected_dbm(30 * AMPLITUDE)) < 0.1
+    assert abs(figures["iip3_second_dbm"] - expected_dbm(30 * AMPLITUDE)) < 0.1
+    assert figures["level_change_db"] < 0.05
+
+
+def test_fixed_product_moves_between_levels(tmp_path):
+    print("fixed product, as integration error, at two levels 3 dB apart")
+    product = 3 / 4 * cubic_for(30 * AMPLITUDE) * AMPLITUDE ** 3
+    lower, upper = level_pair(tmp_path, 0.0, floor=product)
+    figures = measure(lower, "--second-file", upper, "--second-pin-dbm", PIN_DBM + 3)
+
+    # A product that stays put sits 3 dB lower against the tones, so IIP3 rises by 4.5 dB
+    assert figures["level_change_db"] == pytest.approx(4.5, abs=0.05)
+    assert figures["iip3_second_dbm"] > figures["iip3_dbm"]
+
+
+def test_levels_in_both_orders(tmp_path):
+    print("second level below the first")
+    product = 3 / 4 * cubic_for(30 * AMPLITUDE) * AMPLITUDE ** 3
+    lower, upper = level_pair(tmp_path, cubic_for(30 * AMPLITUDE), floor=product)
+    rising = measure(lower, "--second-file", upper, "--second-pin-dbm", PIN_DBM + 3)
+    falling = measure(upper, "--pin-dbm", PIN_DBM + 3, "--second-file", lower, "--second-pin-dbm", PIN_DBM)
+    assert rising["level_change_db"] > 0.5
+    assert falling["level_change_db"] == pytest.approx(rising["level_change_db"], abs=1e-3)
+    assert falling["iip3_dbm"] == pytest.approx(rising["iip3_second_dbm"], abs=1e-3)
+
+
+def test_missing_second_record_fails(tmp_path):
+    print("missing second record")
+    path = write_record(tmp_path / "iip3.txt", cubic_for(10 * AMPLITUDE))
+    done, figures = run("--file", path, "--second-file", tmp_path / "absent.txt", "--second-pin-dbm", PIN_DBM + 3)
+    assert done.returncode != 0 and not figures
+    assert "no record" in done.stderr
+
+
+def test_garbled_second_record_fails(tmp_path):
+    print("garbled second record")
+    path = write_record(tmp_path / "iip3.txt", cubic_for(10 * AMPLITUDE))
+    done, figures = run("--file", path, "--second-file", CASES / "iip3_garbled.txt", "--second-pin-dbm", PIN_DBM + 3)
+    assert done.returncode != 0 and not figures
+    assert "line 5" in done.stderr
+
+
+def test_same_level_twice_fails(tmp_path):
+    print("second record at the first level")
+    path = write_record(tmp_path / "iip3.txt", cubic_for(10 * AMPLITUDE))
+    done, figures = run("--file", path, "--second-file", path, "--second-pin-dbm", PIN_DBM)
+    assert done.returncode != 0 and not figures
+    assert "tone level" in done.stderr
+
+
+def test_second_file_without_level_fails(tmp_path):
+    print("second record with no level")
+    path = write_record(tmp_path / "iip3.txt", cubic_for(10 * AMPLITUDE))
+    done, figures = run("--file", path, "--second-file", path)
+    assert done.returncode != 0 and not figures
