@@ -25,6 +25,11 @@ Each figure on this page names its source and the run that made it:
      - ``signoff run signoff/lna.toml``, with the bank codes chosen on the
        macro (run M1)
      - extracted leaves, as in S7
+   * - T1
+     - ``signoff sim signoff/lna.toml iip3_low --corner C``, one run each at
+       tt, ss_cold and ss_hot: the low-gain two-tone bench at -25 and -22 dBm
+       with a 10 ps step
+     - extracted leaves, as in S8
    * - M1, M2
      - ``signoff run signoff/lna_core.toml`` before and after the codes that
        its trim bench picked were committed
@@ -574,7 +579,8 @@ Modes
 The same tank and input serve the three sub-GHz IEEE 802.15.4 bands, and the
 GAIN pin selects one of two gains. Set the band with CODE3..CODE0 and the gain
 with GAIN, both 1.8 V CMOS levels. Every figure below is from run S8 on the
-extracted leaves, with the codes chosen on the macro.
+extracted leaves, with the codes chosen on the macro, except the low-gain IIP3,
+which is from run T1 on the same netlists.
 
 .. list-table:: Bands, high gain
    :header-rows: 1
@@ -665,11 +671,17 @@ across M1's gate and source, which sets the low-gain IIP3, and keeps S11 under
      - 10.09 dB
      - 13.02 dB
      - 13.33 dB
-   * - IIP3, low gain
+   * - IIP3, low gain, tones of -25 dBm
      - >= 0 dBm
-     - 5.85 dBm
-     - 4.34 dBm
-     - 4.19 dBm
+     - 2.78 dBm
+     - 1.63 dBm
+     - 2.98 dBm
+     - not run
+   * - IIP3 change from -25 to -22 dBm tones, low gain
+     - <= 0.3 dB
+     - 0.00 dB
+     - 0.15 dB
+     - 0.09 dB
      - not run
    * - Gain change from -40 to -10 dBm, low gain
      - <= 1 dB
@@ -693,6 +705,18 @@ across M1's gate and source, which sets the low-gain IIP3, and keeps S11 under
 The gain change is an expansion at every corner: the tone's gain at -10 dBm
 is above its gain at -40 dBm. The high-gain IIP3, compression and supply
 current are in the Results table.
+
+The low-gain two-tone bench (benches/iip3_low.sp) applies two tones at 866 and
+871 MHz, 10 dB stronger than the high-gain bench's, because in low gain the
+products of -35 dBm tones sit about 75 dB under the tones and a 25 ps step
+reads them with an error of their own size. At -25 dBm they sit 53 to 58 dB
+under the tones. The bench then repeats the record 3 dB higher. A third-order
+product moves the IIP3 very little between the two levels, and the row
+low_gain_iip3_level holds the change within 0.3 dB. With a 5 ps step in place
+of 10 ps the IIP3 reads 2.91, 1.66 and 3.14 dBm at tt, ss_cold and ss_hot, and
+with a 2.5 ps step and reltol 1e-6 it reads 2.77 dBm at tt (extracted, same
+bench, outside CI).
+
 GAIN can be switched while a signal is present. With a -40 dBm tone on and
 GAIN falling and then rising, M1's current, averaged over 10 cycles and read in
 the drain coil, stays within 0.64 % of its idle value at tt and 0.58 % at
@@ -1375,8 +1399,9 @@ What was not run
   sizing rule alone.
 - The servo's offset under mismatch as a figure of its own: only the yield
   row, on gain and S11, runs with mismatch.
-- The low-gain IIP3 at ff_hot, and at any tone level but -35 dBm: the
-  specification asks it at the typical and slow corners.
+- The low-gain IIP3 at ff_hot, and at any tone level but -25 and -22 dBm: the
+  specification asks it at the typical and slow corners, and the two levels
+  show that the products are third order.
 - Device voltages in low gain: the device_voltage row runs in high gain at
   -20 dBm. In low gain an on shunt switch holds its gate at VDD while its drain
   swings a few tens of millivolts below VSS, which the design review puts near

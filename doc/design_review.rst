@@ -624,15 +624,16 @@ cases by hand, with a lumped model and with small ngspice decks of its own.
      - medium
      - The final sizing is run whole on the extracted leaves, with the
        low-spread resistors of G2.
-     - row low_gain_iip3: 4.32 dBm at ss_cold, 5.85 dBm at tt; row
-       low_gain_s11: -11.56 dB at ss_cold; run S7.
+     - row low_gain_iip3 with -25 dBm tones: 1.63 dBm at ss_cold, 2.78 dBm
+       at tt (run T1); row low_gain_s11: -11.56 dB at ss_cold (run S7).
    * - G5
      - The on branch's IM3 grows about 1 dB per dB of tone, so the IIP3 from
        -35 dBm tones may not hold at higher levels.
      - low
      - The longer resistors of G2 cut the end-resistance share.
-     - row low_gain_compression: the tone gain moves at most 0.48 dB from
-       -40 to -10 dBm (ss_hot, run S7). A second IIP3 level was not run.
+     - row low_gain_iip3_level: the IIP3 moves by 0.15 dB at most from
+       -25 to -22 dBm tones (ss_cold, run T1); row low_gain_compression: the
+       tone gain moves at most 0.48 dB from -40 to -10 dBm (ss_hot, run S7).
    * - G6
      - A fast G_LO edge kicks RFIN, so M1's current moves by 13.7 % for under
        1 ns, and the 1 % row then depends on how the bench filters it.

@@ -199,20 +199,14 @@ def test_levels_in_both_orders(tmp_path):
     assert falling["iip3_dbm"] == pytest.approx(rising["iip3_second_dbm"], abs=1e-3)
 
 
-def test_missing_second_record_fails(tmp_path):
-    print("missing second record")
+@pytest.mark.parametrize("second, message", [("absent.txt", "no record"), ("garbled", "line 5")])
+def test_bad_second_record_fails(tmp_path, second, message):
+    print(f"second record {second}")
     path = write_record(tmp_path / "iip3.txt", cubic_for(10 * AMPLITUDE))
-    done, figures = run("--file", path, "--second-file", tmp_path / "absent.txt", "--second-pin-dbm", PIN_DBM + 3)
+    record = CASES / "iip3_garbled.txt" if second == "garbled" else tmp_path / second
+    done, figures = run("--file", path, "--second-file", record, "--second-pin-dbm", PIN_DBM + 3)
     assert done.returncode != 0 and not figures
-    assert "no record" in done.stderr
-
-
-def test_garbled_second_record_fails(tmp_path):
-    print("garbled second record")
-    path = write_record(tmp_path / "iip3.txt", cubic_for(10 * AMPLITUDE))
-    done, figures = run("--file", path, "--second-file", CASES / "iip3_garbled.txt", "--second-pin-dbm", PIN_DBM + 3)
-    assert done.returncode != 0 and not figures
-    assert "line 5" in done.stderr
+    assert message in done.stderr
 
 
 def test_same_level_twice_fails(tmp_path):

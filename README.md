@@ -23,20 +23,22 @@ network (Stücke et al., "LNA for Low-Power, Low Data Rate PAN Applications", Se
 
 ## Results
 
-Three runs give the figures below. Run S8 is `signoff run signoff/lna.toml`: every bench simulates
+Four runs give the figures below. Run S8 is `signoff run signoff/lna.toml`: every bench simulates
 the five leaves' extracted netlists (Magic, capacitance only, with the parallel fingers of each
 device merged by `make extract`) joined by ideal wires, with both coils carrying their DC
 resistance, the sense servo drawn in bias_mirror, and the low-gain shunts and their inverter drawn
 in cg_stage; the model bench evaluates the Python noise model from block simulations of those
 netlists. Run M2 is `signoff run signoff/lna_core.toml`, the same gain, S11 and NF benches on the
-extraction of the drawn macro lna_core, wiring included. Run S6 is the leaves' run before the gain
-modes and the bands. Each leaves its tables in build/signoff/NAME/spec/. Corners are tt (1.8 V,
-27 C), ss_cold (1.6 V, -20 C, res and cap high), ss_hot (1.6 V, 85 C, res and cap high) and ff_hot
-(1.98 V, 85 C, res and cap low). The bank codes are chosen once at tt by the trim bench on the
-macro's extraction (run M1): 0100 for 863 to 870 MHz, 1010 for 779 to 787 MHz and 0010 for 902 to
-928 MHz, and every run here uses them (run S6 used 0110, chosen on the leaves). doc/datasheet.rst
-gives every row with its source and run, the coils that the design needs, the ESD sizing, the
-noise budget term by term, the strong-input figures, the modes and the plots.
+extraction of the drawn macro lna_core, wiring included. Run T1 is `signoff sim signoff/lna.toml
+iip3_low`, one run each at tt, ss_cold and ss_hot on the netlists of S8, and gives the low-gain
+IIP3. Run S6 is the leaves' run before the gain modes and the bands. Each leaves its tables in
+build/signoff/NAME/spec/. Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -20 C, res and cap high),
+ss_hot (1.6 V, 85 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low). The bank codes
+are chosen once at tt by the trim bench on the macro's extraction (run M1): 0100 for 863 to 870 MHz,
+1010 for 779 to 787 MHz and 0010 for 902 to 928 MHz, and every run here uses them (run S6 used 0110,
+chosen on the leaves). doc/datasheet.rst gives every row with its source and run, the coils that the
+design needs, the ESD sizing, the noise budget term by term, the strong-input figures, the modes and
+the plots.
 
 The macro's figures against the leaves', and the wiring's share (the macro's figure less the
 leaves'), at the committed code:
@@ -95,8 +97,9 @@ cards stop ngspice's transient once forward-biased.
 | Gain lost at the committed code, each band, on the macro (M2) | <= 0.5 dB | 0 dB | | tt only | 0 dB (one band, leaves) | met |
 | Bank middle nodes off their level, 16 codes (tune_bank) | 0 | 0 | 0 | every corner | 0 | met |
 
-The bands and the gain modes have project rows of their own, all met in run S8. The band rows
-hold the locked rows' limits; the low-gain limits are those of the architecture's Modes and views.
+The bands and the gain modes have project rows of their own, all met in run S8, and in run T1 for
+the low-gain IIP3. The band rows hold the locked rows' limits; the low-gain limits are those of the
+architecture's Modes and views.
 
 | Mode row | Limit | Extracted, tt (S8) | Extracted, worst (S8) | Where |
 |---|---|---|---|---|
@@ -111,7 +114,8 @@ hold the locked rows' limits; the low-gain limits are those of the architecture'
 | Gain step, high gain less low gain, 868.3 MHz | >= 12 dB | 17.55 dB | 14.60 dB | ss_hot |
 | S11 in low gain, 863 to 870 MHz | <= -10 dB | -12.1 dB | -11.6 dB | ss_cold |
 | NF in low gain | <= 15 dB | 11.70 dB | 13.33 dB | ff_hot |
-| IIP3 in low gain, tt and slow corners | >= 0 dBm | 5.85 dBm | 4.19 dBm | ss_hot |
+| IIP3 in low gain, -25 dBm tones, tt and slow corners | >= 0 dBm | 2.78 dBm (T1) | 1.63 dBm (T1) | ss_cold |
+| Change of that IIP3 from -25 to -22 dBm tones | <= 0.3 dB | 0.00 dB (T1) | 0.15 dB (T1) | ss_cold |
 | Low-gain tone gain change, -40 to -10 dBm | <= 1 dB | 0.39 dB | 0.44 dB | ss_hot |
 | Supply current in low gain | <= 3.2 mA | 1.652 mA | 1.730 mA | ff_hot |
 | M1's current through a GAIN toggle, tt and ss_cold | <= 1 % | 0.64 % | 0.64 % | tt |
