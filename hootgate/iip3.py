@@ -109,6 +109,15 @@ def measure(path, options, pin_dbm):
     return intercepts(record, step, pin_dbm, options.f1, options.f2)
 
 
+def locate(given, option, name):
+    # Take the given path, or the record of that name in the run's folder
+    if given:
+        return Path(given)
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise Failure(f"give {option} or set SIGNOFF_DIR")
+    return Path(os.environ["SIGNOFF_DIR"]) / name
+
+
 def worse(results):
     return min(iip3 for _, iip3 in results.values())
 
@@ -127,17 +136,12 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     # Find the records
-    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None
-    if not options.file and folder is None:
-        raise Failure("give --file or set SIGNOFF_DIR")
-    path = Path(options.file) if options.file else folder / "iip3.txt"
+    path = locate(options.file, "--file", "iip3.txt")
     second = None
     if options.second_pin_dbm is not None:
         if options.second_pin_dbm == options.pin_dbm:
             raise Failure("the second record's tone level is that of the first")
-        if not options.second_file and folder is None:
-            raise Failure("give --second-file or set SIGNOFF_DIR")
-        second = Path(options.second_file) if options.second_file else folder / "iip3_second.txt"
+        second = locate(options.second_file, "--second-file", "iip3_second.txt")
     elif options.second_file:
         raise Failure("--second-file needs --second-pin-dbm")
 
